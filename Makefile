@@ -16,9 +16,9 @@ TILE_BUILD   := $(BUILD)/tilers
 SIGNOFF_CFG  := signoff/integrator.toml
 
 LEAVES       := nfet_finger pfet_finger nfet_dnw_finger tap nfet_short pfet_short \
-                res_segment mim_tile ring_p_edge ring_p_corner ring_n_edge ring_n_corner \
-                nfet_unit nfet_unit_dummy pfet_unit pfet_unit_dummy res_unit res_unit_dummy \
-                mim_tile_dummy
+                res_tap_segment res_sense_segment mim_tile ring_p_edge ring_p_corner ring_n_edge \
+                ring_n_corner nfet_unit nfet_unit_dummy pfet_unit pfet_unit_dummy res_tap_unit \
+                res_tap_dummy res_sense_unit res_sense_dummy mim_tile_dummy
 LEAF_LIB     := $(wildcard leaves/lib/*.tcl)
 
 # Tiler instances: name, tiler, then the tiler's arguments before the name
@@ -30,18 +30,15 @@ INSTANCES    := ring_p_min:guard_ring:p:1:1 \
                 pair_p_cc:pair:pfet:centroid:4 \
                 pair_dnw_cc:pair:nfet_dnw:centroid:4 \
                 mirror_n_124:mirror:nfet:1/2/4:2 \
-                res_r1:resistor_array:series:4 \
-                res_tap:resistor_array:series:24 \
-                res_sense:resistor_array:series:41 \
-                res_r1_pair:resistor_array:pair:4 \
-                res_par4:resistor_array:parallel:4 \
+                res_dac:resistor_array:dac:tap:6 \
+                res_sense:resistor_array:pair:sense:2 \
                 mim_cap1:mim_array:30 \
                 mim_small:mim_array:4
 INSTANCE_NAMES := $(foreach entry,$(INSTANCES),$(word 1,$(subst :, ,$(entry))))
 TILER_LIB    := $(wildcard tilers/lib/*.tcl)
 TILER_LEAVES := $(addprefix $(LEAF_BUILD)/,$(addsuffix .mag,ring_p_edge ring_p_corner ring_n_edge \
-                ring_n_corner nfet_unit nfet_unit_dummy pfet_unit pfet_unit_dummy res_unit res_unit_dummy \
-                mim_tile mim_tile_dummy))
+                ring_n_corner nfet_unit nfet_unit_dummy pfet_unit pfet_unit_dummy res_tap_unit res_tap_dummy \
+                res_sense_unit res_sense_dummy mim_tile mim_tile_dummy))
 
 .PHONY: all build leaves tilers signoff test study passives arrays $(LEAVES) $(INSTANCE_NAMES)
 

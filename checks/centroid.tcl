@@ -3,16 +3,17 @@
 # ------------------------------------------------------------------------------
 
 # Runs under Magic with CELL, CELL_PATH (folders, colon separated), DEVICE_NETS
-# (one net per device, such as "ga gb" for a pair by its gates or "d0 d1 d2"
-# for a mirror by its drains) and RUN_DIR. The cell is flattened and
-# extracted. Each transistor or MiM capacitor belongs to the group whose net
-# is on one of its terminals; a dummy, whose source and drain are one net,
-# belongs to none. The centroid of a group is the area-weighted centre of its
-# gate or plate regions. The test fails when two centroids differ by more
-# than one manufacturing grid in x or in y.
+# (one net per group, such as "ga gb" for a pair by its gates or "d0 d1 d2"
+# for a mirror by its drains, or several nets joined by "+" for a group of
+# resistors such as "rp0+tp1_0 rn0+tn1_0") and RUN_DIR. The cell is flattened
+# and extracted. Each transistor, resistor or MiM capacitor belongs to the
+# group with a net on one of its terminals; a dummy, whose source and drain
+# or both ends are one net, belongs to none. The centroid of a group is the
+# area-weighted centre of its gate, body or plate regions. The test fails
+# when two centroids differ by more than one manufacturing grid in x or in y.
 
 set grid_nm  5.0
-set layers   {nmos pmos mimcap}
+set layers   {nmos pmos mimcap xpolyres}
 
 proc fail {message} {
     puts stderr "FAIL centroid: $message"
@@ -167,6 +168,10 @@ foreach line [split $ext "\n"] {
     if {[string match *cap_mim* $model]} {
         set terminals [lrange $nets 0 1]
         set shorted [expr {[lindex $terminals 0] eq [lindex $terminals 1]}]
+    } elseif {[string match *res_* $model]} {
+        # substrate, body, then the two ends
+        set terminals [lrange $nets 2 3]
+        set shorted [expr {[lindex $terminals 0] eq [lindex $terminals 1]}]
     } else {
         # substrate, gate, source, drain
         set terminals [lrange $nets 1 3]
@@ -175,7 +180,15 @@ foreach line [split $ext "\n"] {
     if {$shorted} {
         continue
     }
-    set owners [lmap group $groups {expr {$group in $terminals ? $group : [continue]}}]
+    set owners {}
+    foreach group $groups {
+        foreach net [split $group +] {
+            if {$net in $terminals} {
+                lappend owners $group
+                break
+            }
+        }
+    }
     if {[llength $owners] == 0} {
         continue
     }

@@ -16,8 +16,8 @@ passives_ngspice_stub=$ROOT/$passives_cases/stubs/simulate
 
 run_case passives_run_real pass --says "passives: figures in" -- \
     $passives_run --no-checks "$TEST_TMP/passives_real"
-for check in segment_hand_vs_target segment_sim_vs_hand tile_sim_vs_hand \
-             pmos_well_vrefp_share nmos_share pmos_well_vdd_vs_plan; do
+for check in tap_hand_vs_target tap_sim_vs_hand sense_hand_vs_target sense_sim_vs_hand \
+             tile_sim_vs_hand pmos_well_vrefp_share nmos_share pmos_well_vdd_vs_plan; do
     run_case "passives_real_$check" pass --says "passives: all checks pass" -- \
         $passives_check "$TEST_TMP/passives_real/figures.txt" $check
 done
@@ -42,10 +42,10 @@ run_case passives_run_ngspice_exit fail --says "ngspice exited 3" -- \
 run_case passives_run_ngspice_error fail --says "ngspice reported errors" -- \
     env PATH="$passives_ngspice_stub:$PATH" PASSIVES_STUB=error \
     $passives_run "$TEST_TMP/passives_ngspice_error"
-run_case passives_run_missing_figure fail --says "missing figure segment_sim_kohm_tt" -- \
+run_case passives_run_missing_figure fail --says "missing figure tap_sim_kohm_tt" -- \
     env PATH="$passives_ngspice_stub:$PATH" PASSIVES_STUB=silent \
     $passives_run "$TEST_TMP/passives_missing_figure"
-run_case passives_run_garbled_figure fail --says "segment_sim_kohm_tt is not a number: 12.2.7" -- \
+run_case passives_run_garbled_figure fail --says "tap_sim_kohm_tt is not a number: 294.6.1" -- \
     env PATH="$passives_ngspice_stub:$PATH" PASSIVES_STUB=garbled \
     $passives_run "$TEST_TMP/passives_garbled_figure"
 
@@ -83,25 +83,41 @@ run_case passives_check_good pass --says "passives: all checks pass" -- \
 run_case passives_check_cap1_tiles pass --says "cap1_tiles_pf_tt = 15" -- \
     $passives_check $passives_cases/good.txt
 
-# Segment hand figure against the 12.275 kOhm target
-run_case passives_check_segment_target_plus_at pass -- \
-    $passives_check $passives_cases/segment_target_plus_at.txt
-run_case passives_check_segment_target_plus_past fail --says "segment_hand_vs_target       +1.0004 %" -- \
-    $passives_check $passives_cases/segment_target_plus_past.txt
-run_case passives_check_segment_target_minus_at pass -- \
-    $passives_check $passives_cases/segment_target_minus_at.txt
-run_case passives_check_segment_target_minus_past fail --says "checks failed: segment_hand_vs_target" -- \
-    $passives_check $passives_cases/segment_target_minus_past.txt
+# Tap segment, hand figure against 294.6 kOhm and simulation against the hand figure
+run_case passives_check_tap_target_plus_at pass -- \
+    $passives_check $passives_cases/tap_target_plus_at.txt
+run_case passives_check_tap_target_plus_past fail --says "checks failed: tap_hand_vs_target" -- \
+    $passives_check $passives_cases/tap_target_plus_past.txt
+run_case passives_check_tap_target_minus_at pass -- \
+    $passives_check $passives_cases/tap_target_minus_at.txt
+run_case passives_check_tap_target_minus_past fail --says "checks failed: tap_hand_vs_target" -- \
+    $passives_check $passives_cases/tap_target_minus_past.txt
+run_case passives_check_tap_sim_plus_at pass -- \
+    $passives_check $passives_cases/tap_sim_plus_at.txt
+run_case passives_check_tap_sim_plus_past fail --says "checks failed: tap_sim_vs_hand" -- \
+    $passives_check $passives_cases/tap_sim_plus_past.txt
+run_case passives_check_tap_sim_minus_at pass -- \
+    $passives_check $passives_cases/tap_sim_minus_at.txt
+run_case passives_check_tap_sim_minus_past fail --says "checks failed: tap_sim_vs_hand" -- \
+    $passives_check $passives_cases/tap_sim_minus_past.txt
 
-# Segment simulation against the hand figure
-run_case passives_check_segment_sim_plus_at pass -- \
-    $passives_check $passives_cases/segment_sim_plus_at.txt
-run_case passives_check_segment_sim_plus_past fail --says "checks failed: segment_sim_vs_hand" -- \
-    $passives_check $passives_cases/segment_sim_plus_past.txt
-run_case passives_check_segment_sim_minus_at pass -- \
-    $passives_check $passives_cases/segment_sim_minus_at.txt
-run_case passives_check_segment_sim_minus_past fail --says "checks failed: segment_sim_vs_hand" -- \
-    $passives_check $passives_cases/segment_sim_minus_past.txt
+# Sense segment, hand figure against 250 kOhm and simulation against the hand figure
+run_case passives_check_sense_target_plus_at pass -- \
+    $passives_check $passives_cases/sense_target_plus_at.txt
+run_case passives_check_sense_target_plus_past fail --says "checks failed: sense_hand_vs_target" -- \
+    $passives_check $passives_cases/sense_target_plus_past.txt
+run_case passives_check_sense_target_minus_at pass -- \
+    $passives_check $passives_cases/sense_target_minus_at.txt
+run_case passives_check_sense_target_minus_past fail --says "checks failed: sense_hand_vs_target" -- \
+    $passives_check $passives_cases/sense_target_minus_past.txt
+run_case passives_check_sense_sim_plus_at pass -- \
+    $passives_check $passives_cases/sense_sim_plus_at.txt
+run_case passives_check_sense_sim_plus_past fail --says "checks failed: sense_sim_vs_hand" -- \
+    $passives_check $passives_cases/sense_sim_plus_past.txt
+run_case passives_check_sense_sim_minus_at pass -- \
+    $passives_check $passives_cases/sense_sim_minus_at.txt
+run_case passives_check_sense_sim_minus_past fail --says "checks failed: sense_sim_vs_hand" -- \
+    $passives_check $passives_cases/sense_sim_minus_past.txt
 
 # Tile simulation against the kit model
 run_case passives_check_tile_plus_at pass -- \
@@ -136,7 +152,7 @@ run_case passives_check_plan_minus_past fail --says "checks failed: pmos_well_vd
     $passives_check $passives_cases/plan_minus_past.txt
 
 # Corners other than tt are printed, not checked
-run_case passives_check_corner_printed pass --says "segment_sim_vs_hand_pct_ss_rchigh = 20" -- \
+run_case passives_check_corner_printed pass --says "tap_sim_vs_hand_pct_ss_rchigh = 20" -- \
     $passives_check $passives_cases/corner_off.txt
 
 # Broken figure files
@@ -150,7 +166,7 @@ run_case passives_check_infinite_value fail --says "tap_sim_kohm_ss_rclow is not
     $passives_check $passives_cases/infinite_value.txt
 run_case passives_check_unparsed_line fail --says "is not a figure: nmos_ron_ohm: 806" -- \
     $passives_check $passives_cases/unparsed_line.txt
-run_case passives_check_duplicated fail --says "duplicated figure segment_sim_kohm_tt" -- \
+run_case passives_check_duplicated fail --says "duplicated figure tap_sim_kohm_tt" -- \
     $passives_check $passives_cases/duplicated.txt
 run_case passives_check_unexpected fail --says "unexpected figure tile_sim_ff_typical" -- \
     $passives_check $passives_cases/unexpected.txt
@@ -175,3 +191,5 @@ run_case passives_hand_two_devices fail --says "holds 2 devices, one expected" -
     env PASSIVES_LEAVES=$passives_cases/leaves_two_devices tclsh benches/passives/hand.tcl
 run_case passives_hand_missing_leaf fail --says "cannot read the leaf schematic" -- \
     env PASSIVES_LEAVES=$passives_cases/leaves_no_pfet tclsh benches/passives/hand.tcl
+run_case passives_hand_other_width fail --says "differs from the tap's 0.69" -- \
+    env PASSIVES_LEAVES=$passives_cases/leaves_other_width tclsh benches/passives/hand.tcl

@@ -1,12 +1,12 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# run.sh : extracted resistor chains at tt against the unit segment
+# run.sh : extracted resistor and cap1 arrays at tt
 # ------------------------------------------------------------------------------
 set -u
 
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
-cells="res_segment res_r1 res_tap res_sense res_r1_pair res_par4"
+cells="res_dac res_sense mim_cap1"
 # shellcheck source=benches/lib/common.sh
 source "$here/../lib/common.sh"
 
@@ -16,23 +16,24 @@ model_library
 
 mkdir -p "$1" || fail "cannot make $1"
 out=$(cd "$1" && pwd)
-rm -rf "$out/extracted" "$out/figures.txt"
+figures=$out/figures.txt
+rm -rf "$out/extracted" "$figures"
 
-# extracted netlists, as the sign-off simulates them
+# extracted netlists, as the sign-off simulates them, and their kit devices
 # shellcheck disable=SC2086
 (cd "$root" && signoff extract signoff/integrator.toml $cells --to "$out/extracted") \
     >"$out/extract.log" 2>&1 || fail "signoff extract failed (see $out/extract.log)"
 for cell in $cells; do
     netlist=$out/extracted/$cell.spice
-    grep -q "^\.subckt $cell " "$netlist" 2>/dev/null || fail "no subcircuit $cell in $netlist"
+    tclsh "$here/netlist.tcl" "$netlist" "$cell" >>"$figures" || fail "cannot count the devices of $netlist"
     echo ".include \"$netlist\""
 done >"$out/cells.spice" || exit 1
 
 # The model paths are resolved here because ngspice does not expand them
 tclsh "$root/benches/passives/header.tcl" "$library" tt nom nom >"$out/corner.spice" \
     || fail "no model header for tt"
-cp "$here/chains.spice" "$out/"
-run_ngspice "$out" chains.spice chains.log
-grep -E '^[a-z0-9_]+ = ' "$out/chains.log" >"$out/figures.txt"
-cat "$out/figures.txt"
-tclsh "$here/check.tcl" "$out/figures.txt"
+cp "$here/arrays.spice" "$out/"
+run_ngspice "$out" arrays.spice arrays.log
+grep -E '^[a-z0-9_]+ = ' "$out/arrays.log" >>"$figures"
+cat "$figures"
+tclsh "$here/check.tcl" "$figures"

@@ -4,8 +4,8 @@
 
 source [file join [file dirname [info script]] passives.tcl]
 
-set check_names {segment_hand_vs_target segment_sim_vs_hand tile_sim_vs_hand
-                 pmos_well_vrefp_share nmos_share pmos_well_vdd_vs_plan}
+set check_names {tap_hand_vs_target tap_sim_vs_hand sense_hand_vs_target sense_sim_vs_hand
+                 tile_sim_vs_hand pmos_well_vrefp_share nmos_share pmos_well_vdd_vs_plan}
 if {[llength $argv] < 1 || [string match -* [lindex $argv 0]]} {
     passives::fail "usage: tclsh check.tcl FIGURES \[CHECK ...\]"
 }
@@ -20,8 +20,8 @@ foreach name $chosen {
 }
 
 # Targets and limits
-set segment_target   12.275     ;# kOhm
 set tap_target       294.6      ;# kOhm
+set sense_target     250.0      ;# kOhm
 set cap1_target      15.27      ;# pF
 set tiles            30
 set segment_limit    0.01
@@ -41,7 +41,7 @@ set figures [passives::read_figures [lindex $argv 0]]
 
 set expected {}
 foreach corner [passives::corner_names] {
-    foreach stem {segment_hand_kohm segment_sim_kohm tap_hand_kohm tap_sim_kohm
+    foreach stem {tap_hand_kohm tap_sim_kohm sense_hand_kohm sense_sim_kohm
                   tile_hand_ff tile_sim_ff tile_top_sub_ff tile_bot_sub_ff} {
         lappend expected ${stem}_$corner
     }
@@ -74,10 +74,12 @@ proc show {name value} {
 }
 
 foreach corner [passives::corner_names] {
-    show segment_sim_vs_hand_pct_$corner \
-        [expr {100 * ([figure segment_sim_kohm_$corner] / [figure segment_hand_kohm_$corner] - 1)}]
-    show tap_sim_vs_target_pct_$corner \
-        [expr {100 * ([figure tap_sim_kohm_$corner] / $tap_target - 1)}]
+    foreach kind {tap sense} target [list $tap_target $sense_target] {
+        show ${kind}_sim_vs_hand_pct_$corner \
+            [expr {100 * ([figure ${kind}_sim_kohm_$corner] / [figure ${kind}_hand_kohm_$corner] - 1)}]
+        show ${kind}_sim_vs_target_pct_$corner \
+            [expr {100 * ([figure ${kind}_sim_kohm_$corner] / $target - 1)}]
+    }
     show tile_sim_vs_hand_pct_$corner \
         [expr {100 * ([figure tile_sim_ff_$corner] / [figure tile_hand_ff_$corner] - 1)}]
     set cap1 [expr {$tiles * [figure tile_sim_ff_$corner] / 1e3}]
@@ -122,8 +124,10 @@ proc share_below {label ohm} {
 }
 
 set checks [dict create \
-    segment_hand_vs_target {within segment_hand_vs_target [figure segment_hand_kohm_tt] $segment_target $segment_limit} \
-    segment_sim_vs_hand    {within segment_sim_vs_hand [figure segment_sim_kohm_tt] [figure segment_hand_kohm_tt] $segment_limit} \
+    tap_hand_vs_target     {within tap_hand_vs_target [figure tap_hand_kohm_tt] $tap_target $segment_limit} \
+    tap_sim_vs_hand        {within tap_sim_vs_hand [figure tap_sim_kohm_tt] [figure tap_hand_kohm_tt] $segment_limit} \
+    sense_hand_vs_target   {within sense_hand_vs_target [figure sense_hand_kohm_tt] $sense_target $segment_limit} \
+    sense_sim_vs_hand      {within sense_sim_vs_hand [figure sense_sim_kohm_tt] [figure sense_hand_kohm_tt] $segment_limit} \
     tile_sim_vs_hand       {within tile_sim_vs_hand [figure tile_sim_ff_tt] [figure tile_hand_ff_tt] $tile_limit} \
     pmos_well_vrefp_share  {share_below pmos_well_vrefp_share [figure pmos_ron_ohm_well_vrefp]} \
     nmos_share             {share_below nmos_share [figure nmos_ron_ohm]} \

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# hand.tcl : kit-equation figures of the segment, tap and tile
+# hand.tcl : kit-equation figures of the segments and tile
 # ------------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] passives.tcl]
@@ -9,10 +9,10 @@ passives::read_geometry
 
 dict for {corner setting} $passives::corners {
     lassign $setting process res cap
-    set segment [passives::segment_ohm $res]
-    puts [format "segment_hand_kohm_%s = %.6g" $corner [expr {$segment / 1e3}]]
     puts [format "tap_hand_kohm_%s = %.6g" $corner \
-              [expr {$passives::tap_segments * $segment / 1e3}]]
+              [expr {[passives::segment_ohm $res $passives::tap_l] / 1e3}]]
+    puts [format "sense_hand_kohm_%s = %.6g" $corner \
+              [expr {[passives::segment_ohm $res $passives::sense_l] / 1e3}]]
     puts [format "tile_hand_ff_%s = %.6g" $corner [passives::tile_ff $cap]]
 }
 

@@ -1,6 +1,6 @@
-* Resistor segment, DAC tap and MiM tile of one corner
+* Tap and sense segments and MiM tile of one corner
 * ------------------------------------------------------------------------------
-* passives.spice : segment, tap and tile figures of one corner
+* passives.spice : tap, sense and tile figures of one corner
 * ------------------------------------------------------------------------------
 
 * run.sh writes corner.spice (the model header), cells.spice (the extracted
@@ -10,40 +10,17 @@
 .temp 27
 
 * ------------------------------------------------------------------------------
-* Resistor segment and tap
+* Tap and sense segments
 * ------------------------------------------------------------------------------
 
-* 1 mV across, both ends near the 0.45 V of the circuit, substrate at 0 V
-vseg0 seg0 0 0.4505
-vseg1 seg1 0 0.4495
-xseg  seg0 seg1 0 res_segment
+* 1 mV across, the r1 end at 0.4495 V as on the virtual ground, substrate at 0 V
+vtap0 tap0 0 0.4505
+vtap1 tap1 0 0.4495
+xtap  tap0 tap1 0 res_tap_segment
 
-vtap0  tap0  0 0.4505
-vtap24 tap24 0 0.4495
-xtap1 tap0 tap1 0 res_segment
-xtap2 tap1 tap2 0 res_segment
-xtap3 tap2 tap3 0 res_segment
-xtap4 tap3 tap4 0 res_segment
-xtap5 tap4 tap5 0 res_segment
-xtap6 tap5 tap6 0 res_segment
-xtap7 tap6 tap7 0 res_segment
-xtap8 tap7 tap8 0 res_segment
-xtap9 tap8 tap9 0 res_segment
-xtap10 tap9 tap10 0 res_segment
-xtap11 tap10 tap11 0 res_segment
-xtap12 tap11 tap12 0 res_segment
-xtap13 tap12 tap13 0 res_segment
-xtap14 tap13 tap14 0 res_segment
-xtap15 tap14 tap15 0 res_segment
-xtap16 tap15 tap16 0 res_segment
-xtap17 tap16 tap17 0 res_segment
-xtap18 tap17 tap18 0 res_segment
-xtap19 tap18 tap19 0 res_segment
-xtap20 tap19 tap20 0 res_segment
-xtap21 tap20 tap21 0 res_segment
-xtap22 tap21 tap22 0 res_segment
-xtap23 tap22 tap23 0 res_segment
-xtap24 tap23 tap24 0 res_segment
+vsense0 sense0 0 0.4505
+vsense1 sense1 0 0.4495
+xsense  sense0 sense1 0 res_sense_segment
 
 * ------------------------------------------------------------------------------
 * MiM tile
@@ -63,10 +40,10 @@ xtile2 top2 bot2 mim_tile
 set num_threads=1
 
 op
-let segment_kohm = (v(seg0) - v(seg1)) / abs(i(vseg1)) / 1k
-let tap_kohm = (v(tap0) - v(tap24)) / abs(i(vtap24)) / 1k
-echo "figure: segment_sim_kohm_$corner = $&segment_kohm"
+let tap_kohm = (v(tap0) - v(tap1)) / abs(i(vtap1)) / 1k
+let sense_kohm = (v(sense0) - v(sense1)) / abs(i(vsense1)) / 1k
 echo "figure: tap_sim_kohm_$corner = $&tap_kohm"
+echo "figure: sense_sim_kohm_$corner = $&sense_kohm"
 
 ac lin 1 1k 1k
 let omega = 2 * pi * frequency

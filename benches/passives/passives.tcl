@@ -19,8 +19,8 @@ namespace eval passives {
     # Leaf geometry, um, read from the schematics that the leaf scripts
     # write (leaves/*.spice), so that it follows the drawing
     variable segment_w      ""
-    variable segment_l      ""
-    variable tap_segments   24
+    variable tap_l          ""
+    variable sense_l        ""
     variable tile_side      ""
     variable pmos_w         ""
 
@@ -79,15 +79,23 @@ proc passives::leaf_device {leaf} {
 
 proc passives::read_geometry {} {
     variable segment_w
-    variable segment_l
+    variable tap_l
+    variable sense_l
     variable tile_side
     variable pmos_w
-    lassign [leaf_device res_segment] model sizes
-    if {![regexp {_(\d+)p(\d+)$} $model -> whole fraction] || ![dict exists $sizes l]} {
-        passives::fail "res_segment: no width in model '$model' or no l"
+    foreach leaf {res_tap_segment res_sense_segment} {
+        lassign [leaf_device $leaf] model sizes
+        if {![regexp {_(\d+)p(\d+)$} $model -> whole fraction] || ![dict exists $sizes l]} {
+            passives::fail "$leaf: no width in model '$model' or no l"
+        }
+        if {$segment_w ne "" && $segment_w != "$whole.$fraction"} {
+            passives::fail "$leaf: width $whole.$fraction differs from the tap's $segment_w"
+        }
+        set segment_w $whole.$fraction
+        set lengths($leaf) [dict get $sizes l]
     }
-    set segment_w $whole.$fraction
-    set segment_l [dict get $sizes l]
+    set tap_l $lengths(res_tap_segment)
+    set sense_l $lengths(res_sense_segment)
     lassign [leaf_device mim_tile] model sizes
     if {![dict exists $sizes w] || ![dict exists $sizes l] || [dict get $sizes w] != [dict get $sizes l]} {
         passives::fail "mim_tile: a square tile with w and l is expected"
@@ -109,16 +117,17 @@ proc passives::corner_names {} {
 # Hand figures
 # ------------------------------------------------------------------------------
 
-# res_xhigh_po segment, Ohm
-proc passives::segment_ohm {res} {
+# res_xhigh_po segment of length l, Ohm; below 0.69 um the kit narrows the
+# body for current crowding
+proc passives::segment_ohm {res l} {
     variable segment_w
-    variable segment_l
     variable sheet
     variable head_factor
     set weff [expr {$segment_w - 0.056}]
-    set leff [expr {$segment_l - 0.0592}]
-    set head [expr {188.2 / ($weff + 1.41) * [dict get $head_factor $res]}]
-    set body [expr {[dict get $sheet $res] * $leff / $weff}]
+    set wbody [expr {$weff - 0.0672 * max(0.69 - $segment_w, 0)}]
+    set leff [expr {$l - 0.0592}]
+    set head [expr {188.2 / ($wbody + 1.41) * [dict get $head_factor $res]}]
+    set body [expr {[dict get $sheet $res] * $leff / $wbody}]
     return [expr {2 * $head + $body}]
 }
 

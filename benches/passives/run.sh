@@ -6,7 +6,7 @@ set -u
 
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
-cells="res_segment mim_tile nfet_short pfet_short"
+cells="res_tap_segment res_sense_segment mim_tile nfet_short pfet_short"
 # shellcheck source=benches/lib/common.sh
 source "$here/../lib/common.sh"
 

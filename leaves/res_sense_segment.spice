@@ -1,0 +1,4 @@
+* res_sense_segment.spice : written by leaves/res_sense_segment.tcl, do not edit
+.subckt res_sense_segment r0 r1 sub
+xr1 r0 r1 sub sky130_fd_pr__res_xhigh_po_0p69 l=79.27
+.ends res_sense_segment

@@ -1,0 +1,4 @@
+* res_tap_segment.spice : test case, copy of the tap segment schematic
+.subckt res_tap_segment r0 r1 sub
+xr1 r0 r1 sub sky130_fd_pr__res_xhigh_po_0p69 l=93.41
+.ends res_tap_segment
