@@ -2,9 +2,11 @@
 # netlist.tcl : synthetic integrator netlist for simulation timing
 # ------------------------------------------------------------------------------
 
-set usage "usage: tclsh netlist.tcl -transistors N -clocks K -dir FOLDER ?-resistor kit|linear? ?-noise on|off?"
+set here  [file dirname [file normalize [info script]]]
+set usage "usage: tclsh netlist.tcl -transistors N -clocks K -dir FOLDER ?-resistor kit|linear? ?-input fine|clock|trnoise|quiet? ?-leaves FOLDER?"
 
-array set option {-transistors "" -clocks "" -dir "" -resistor kit -noise on}
+array set option [list -transistors "" -clocks "" -dir "" -resistor kit -input clock \
+    -leaves [file join $here .. .. leaves lib]]
 if {[llength $argv] % 2 != 0} {
     puts stderr $usage
     exit 2
@@ -26,8 +28,8 @@ if {$option(-resistor) ni {kit linear}} {
     puts stderr "-resistor must be kit or linear\n$usage"
     exit 2
 }
-if {$option(-noise) ni {on off}} {
-    puts stderr "-noise must be on or off\n$usage"
+if {$option(-input) ni {fine clock trnoise quiet}} {
+    puts stderr "-input must be fine, clock, trnoise or quiet\n$usage"
     exit 2
 }
 if {$option(-dir) eq "" || ![file isdirectory $option(-dir)]} {
@@ -36,6 +38,55 @@ if {$option(-dir) eq "" || ![file isdirectory $option(-dir)]} {
 }
 set transistors $option(-transistors)
 set clocks      $option(-clocks)
+
+# ------------------------------------------------------------------------------
+# Leaf sizes
+# ------------------------------------------------------------------------------
+
+# value of one "set name value" line of a leaf library file
+proc leaf_value {file name} {
+    if {![file isfile $file]} {
+        puts stderr "no leaf library $file"
+        exit 1
+    }
+    set handle [open $file r]
+    set text [read $handle]
+    close $handle
+    set pattern "^\\s*set\\s+[string map {( \\( ) \\)} $name]\\s+(\\S+)\\s*$"
+    set found [regexp -all -inline -line $pattern $text]
+    if {[llength $found] != 2} {
+        puts stderr "$file: expected one line setting $name, found [expr {[llength $found] / 2}]"
+        exit 1
+    }
+    return [lindex $found 1]
+}
+
+# positive length in um
+proc leaf_length {file name} {
+    set value [leaf_value $file $name]
+    if {![string is double -strict $value] || $value <= 0} {
+        puts stderr "$file: $name is not a positive length ($value)"
+        exit 1
+    }
+    return $value
+}
+
+set res_file [file join $option(-leaves) res.tcl]
+set mim_file [file join $option(-leaves) mim.tcl]
+set tap_l        [leaf_length $res_file res(tap_l)]
+set sense_l      [leaf_length $res_file res(sense_l)]
+set res_width    [leaf_length $res_file res(width)]
+set res_model    [leaf_value $res_file res(model)]
+set tile_side    [leaf_length $mim_file mim(side)]
+
+# The kit names the width in the model (0p69 is 0.69 um); the linear copy
+# takes it from res(width), so the two must agree.
+if {![regexp {^sky130_fd_pr__res_xhigh_po_(\d+)p(\d+)$} $res_model -> whole fraction]
+    || "$whole.$fraction" != $res_width} {
+    puts stderr "$res_file: res(model) $res_model does not match res(width) $res_width"
+    exit 1
+}
+set segment_model [expr {$option(-resistor) eq "kit" ? $res_model : "timing_segment"}]
 
 # ------------------------------------------------------------------------------
 # Sizes
@@ -54,17 +105,13 @@ set roles {
 }
 
 set dac_nmos_w   2
-set dac_pmos_w   12
+set dac_pmos_w   20
 set dac_l        0.15
-set segment_l    1.693
-set segment_model [expr {$option(-resistor) eq "kit" ? "sky130_fd_pr__res_xhigh_po_0p35" : "timing_segment"}]
-set tile_side    15.8
 set cap1_tiles   30
-set dummy_tiles  40
+set dummy_tiles  42
 set dac_taps     6
-set r1_segments  4
-set tap_segments 24
-set sense_segments 41
+set r1_units     6
+set sense_units  2
 set dac_transistors  [expr {4 * $dac_taps}]
 set bias_transistors 10
 set seed 4057
@@ -123,15 +170,10 @@ proc mos {name type drain gate source body width length} {
     lappend devices [list $drain $gate $source]
 }
 
-proc chain {name from to count} {
-    global lines segment_l segment_model
-    set node $from
-    for {set k 1} {$k <= $count} {incr k} {
-        set next [expr {$k == $count ? $to : "${name}_$k"}]
-        lappend lines [format "x%-22s %-10s %-10s vss %s l=%g" \
-            ${name}_s$k $node $next $segment_model $segment_l]
-        set node $next
-    }
+proc resistor {name r0 r1 length} {
+    global lines segment_model
+    lappend lines [format "x%-22s %-10s %-10s vss      %s l=%g" \
+        $name $r0 $r1 $segment_model $length]
 }
 
 proc tile {name top bottom} {
@@ -225,17 +267,33 @@ for {set k 0} {$k < $dummies} {incr k} {
 }
 
 # ------------------------------------------------------------------------------
-# Resistor chains
+# Resistor arrays
 # ------------------------------------------------------------------------------
 
+# Every unit is its own kit device with r0 on the driven end, the same way
+# round on both sides. A dummy has both ends and its substrate on vss.
 lappend lines "* resistors"
+resistor rdac_dummy_1 vss vss $tap_l
 foreach side {p n} {
-    chain r1_$side in$side vg$side $r1_segments
-    for {set tap 1} {$tap <= $dac_taps} {incr tap} {
-        chain rdac_${side}$tap dac_${side}$tap vg$side $tap_segments
+    for {set unit 1} {$unit <= $r1_units} {incr unit} {
+        resistor r1_${side}_$unit in$side vg$side $tap_l
     }
-    chain rsense_$side out$side sense $sense_segments
+    for {set tap 1} {$tap <= $dac_taps} {incr tap} {
+        resistor rdac_${side}$tap dac_${side}$tap vg$side $tap_l
+    }
 }
+resistor rdac_dummy_2 vss vss $tap_l
+
+resistor rsense_dummy_1 vss vss $sense_l
+foreach side {p n} {
+    set node out$side
+    for {set unit 1} {$unit <= $sense_units} {incr unit} {
+        set next [expr {$unit == $sense_units ? "sense" : "sense_${side}_$unit"}]
+        resistor rsense_${side}_$unit $node $next $sense_l
+        set node $next
+    }
+}
+resistor rsense_dummy_2 vss vss $sense_l
 
 # ------------------------------------------------------------------------------
 # MiM array
@@ -289,27 +347,27 @@ foreach side {p n} {
 lappend ports outp outn vcm iref vrefp vrefn vdd vss
 
 set mos_count [llength $devices]
-set segments [expr {2 * ($r1_segments + $dac_taps * $tap_segments + $sense_segments)}]
+set resistors [llength [lsearch -all -regexp $lines " $segment_model l="]]
 set tiles [expr {2 * $cap1_tiles + $dummy_tiles}]
 
 set file [open [file join $option(-dir) integrator.spice] w]
-puts $file "* timing_integrator: $mos_count transistors ($dummies dummies), $segments $segment_model segments, $tiles MiM tiles, $count parasitic capacitors"
+puts $file "* timing_integrator: $mos_count transistors ($dummies dummies), $resistors $segment_model devices (tap l=$tap_l, sense l=$sense_l), $tiles MiM tiles, $count parasitic capacitors"
 
 # The kit body resistor carries a behavioural voltage coefficient that costs
 # far more per iteration than a transistor. This copy keeps its resistance at
-# zero volts, with the corner parameters, and its two plate capacitors.
+# zero volts, with the corner parameters, and its two plate capacitors. The
+# current-crowding term is the kit's own and vanishes from 0.69 um up.
 if {$option(-resistor) eq "linear"} {
-    puts $file [join {
-        ".subckt timing_segment r0 r1 sub l=1"
-        ".param weff = {0.35 - 0.056 + 2 * sw_polycd}"
-        "+ wcurrent = {weff - 0.0672 * (0.69 - 0.35)}"
-        "+ rhead = {188.2 / (wcurrent + 1.41) * sw_poly_head_res}"
-        "+ rbody = {sw_sky130_fd_pr__res_xhigh_po_rs * (l - 0.0592) / wcurrent}"
-        "rseg r0 r1 {2 * rhead + rbody}"
-        "xc0 r0 sub sky130_fd_pr__model__parasitic__cap_p2ps w={weff} l={l + 2.08} m=0.5"
-        "xc1 r1 sub sky130_fd_pr__model__parasitic__cap_p2ps w={weff} l={l + 2.08} m=0.5"
-        ".ends timing_segment"
-    } \n]
+    puts $file [join [list \
+        ".subckt timing_segment r0 r1 sub l=1 w=$res_width" \
+        ".param weff = {w - 0.056 + 2 * sw_polycd}" \
+        "+ wcurrent = {weff - 0.0672 * max(0.69 - w, 0)}" \
+        "+ rhead = {188.2 / (wcurrent + 1.41) * sw_poly_head_res}" \
+        "+ rbody = {sw_sky130_fd_pr__res_xhigh_po_rs * (l - 0.0592) / wcurrent}" \
+        "rseg r0 r1 {2 * rhead + rbody}" \
+        "xc0 r0 sub sky130_fd_pr__model__parasitic__cap_p2ps w={weff} l={l + 2.08} m=0.5" \
+        "xc1 r1 sub sky130_fd_pr__model__parasitic__cap_p2ps w={weff} l={l + 2.08} m=0.5" \
+        ".ends timing_segment"] \n]
 }
 puts $file ".subckt timing_integrator $ports"
 puts $file [join $lines \n]
@@ -346,9 +404,12 @@ for {set k 0} {$k < $clocks} {incr k} {
 }
 
 # Tap t at clock k holds the bit decided t-1 clocks earlier. Edges start 5 ns
-# after the clock, away from the noise steps.
+# after the clock. With trnoise the clock moves half a period later, because
+# the noise grid of trnoise is fixed at multiples of its step from zero.
+set offset [expr {$option(-input) eq "trnoise" ? $period / 2 : 0.0}]
 set file [open [file join $option(-dir) stimulus.spice] w]
-puts $file "* tap bits for $clocks clocks"
+puts $file "* tap bits for $clocks clocks, first clock at $offset s"
+puts $file ".csparam offset=$offset"
 foreach side {p n} {
     for {set tap 1} {$tap <= $dac_taps} {incr tap} {
         set points {}
@@ -362,7 +423,7 @@ foreach side {p n} {
             if {$level eq ""} {
                 lappend points 0 $value
             } elseif {$value != $level} {
-                set start [expr {$k * $period + $delay}]
+                set start [expr {$offset + $k * $period + $delay}]
                 lappend points [format %.9e $start] $level [format %.9e [expr {$start + $edge}]] $value
             }
             set level $value
@@ -379,27 +440,45 @@ foreach side {p n} {
 # Input noise
 # ------------------------------------------------------------------------------
 
-# White noise of 0.17 mV rms on each input, a new Gaussian sample every
-# 62.5 ns with linear steps between samples. It is written out as PWL because
-# trnoise sources stopped ngspice 45 with a timestep too small where their
-# step met a tap edge or the stop time.
-set noise_step 62.5e-9
-set noise_rms  0.17e-3
-set samples [expr {4 * $clocks}]
+# White noise on each input with linear steps between Gaussian samples, one
+# every 62.5 ns (fine) or one a clock at mid-clock (clock, trnoise). The rms
+# goes with the square root of the sample rate, so that every form has the
+# in-band density of 0.17 mV rms at 62.5 ns.
+set noise_step [expr {$option(-input) eq "fine" ? $period / 4 : $period}]
+set noise_rms  [expr {0.17e-3 * sqrt(62.5e-9 / $noise_step)}]
 expr {srand($seed + 2)}
 foreach side {p n} {
-    if {$option(-noise) eq "off"} {
-        puts $file "vnoise_$side in$side tone_$side 0"
-        continue
+    switch -- $option(-input) {
+        quiet {
+            puts $file "vnoise_$side in$side tone_$side 0"
+            continue
+        }
+        trnoise {
+            puts $file [format "vnoise_$side in$side tone_$side dc 0 trnoise(%.4e %.4e 0 0)" \
+                $noise_rms $noise_step]
+            continue
+        }
+        fine {
+            set times {}
+            for {set k 0} {$k <= 4 * $clocks} {incr k} {
+                lappend times [expr {$k * $noise_step}]
+            }
+        }
+        clock {
+            set times 0
+            for {set k 0} {$k < $clocks} {incr k} {
+                lappend times [expr {($k + 0.5) * $period}]
+            }
+        }
     }
     puts $file "vnoise_$side in$side tone_$side pwl("
-    for {set k 0} {$k <= $samples} {incr k} {
+    foreach time $times {
         set radius [expr {sqrt(-2.0 * log(1.0 - rand()))}]
         set value [expr {$noise_rms * $radius * cos(2.0 * acos(-1) * rand())}]
-        puts $file [format "+ %.9e %.4e" [expr {$k * $noise_step}] $value]
+        puts $file [format "+ %.9e %.4e" $time $value]
     }
     puts $file "+ )"
 }
 close $file
 
-puts "transistors $mos_count dummies $dummies per_side $per_side segments $segments tiles $tiles parasitics $count"
+puts "transistors $mos_count dummies $dummies per_side $per_side resistors $resistors tiles $tiles parasitics $count"

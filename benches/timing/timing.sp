@@ -1,8 +1,8 @@
 * timing.sp : transient cost of the synthetic first integrator
 * ------------------------------------------------------------------------------
-* The run folder holds header.spice (model corner and clock count),
-* integrator.spice and stimulus.spice (tap bits and input noise), written by
-* run.sh and netlist.tcl.
+* The run folder holds header.spice (model corner, clock count and maximum
+* step), integrator.spice and stimulus.spice (tap bits, input noise and the
+* time of the first clock), written by run.sh and netlist.tcl.
 
 .include header.spice
 .include integrator.spice
@@ -48,9 +48,18 @@ rload_n outn vcm 200k
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.vbn) v(xdut.vbp) v(xdut.vgp) v(xdut.vgn) i(vdd) i(vrefp)
-let stop_time = clocks * 250n
+let stop_time = offset + clocks * 250n
 let settle_time = stop_time / 2
-tran 6.25n $&stop_time 0 6.25n
+echo "max_step $&max_step offset $&offset"
+
+* Without a maximum step the longest step is a fiftieth of the run, far above
+* a clock, so the step is set by the truncation error and the breakpoints.
+if max_step > 0
+    tran 6.25n $&stop_time 0 $&max_step
+else
+    set nostepsizelimit
+    tran 6.25n $&stop_time
+end
 rusage all
 
 let output = v(outp) - v(outn)
@@ -65,6 +74,8 @@ meas tran vbn_mean   avg v(xdut.vbn) from=$&settle_time to=$&stop_time
 meas tran vbp_mean   avg v(xdut.vbp) from=$&settle_time to=$&stop_time
 let final_time = time[length(time) - 1]
 echo "final_time $&final_time stop_time $&stop_time"
+set wr_singlescale
+set wr_vecnames
 wrdata waves.txt output common v(xdut.vbn) v(xdut.vbp)
 .endc
 .end

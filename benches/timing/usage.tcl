@@ -33,6 +33,8 @@ set fields {
     equations   {^Circuit Equations = (\S+)$}
     final_time  {^final_time (\S+) stop_time \S+$}
     stop_time   {^final_time \S+ stop_time (\S+)$}
+    max_step    {^max_step (\S+) offset \S+$}
+    offset      {^max_step \S+ offset (\S+)$}
     supply_ua   {^supply_ua\s+=\s+(\S+)\s}
     vrefp_ua    {^vrefp_ua\s+=\s+(\S+)\s}
     diff_max    {^diff_max\s+=\s+(\S+)\s}
