@@ -30,6 +30,8 @@ INSTANCES    := ring_p_min:guard_ring:p:1:1 \
                 pair_p_cc:pair:pfet:centroid:4 \
                 pair_dnw_cc:pair:nfet_dnw:centroid:4 \
                 mirror_n_124:mirror:nfet:1/2/4:2 \
+                mirror_n_11:mirror:nfet:1/1:2 \
+                mirror_p_11:mirror:pfet:1/1:2 \
                 res_dac:resistor_array:dac:tap:6 \
                 res_sense:resistor_array:pair:sense:2 \
                 mim_cap1:mim_array:30 \

@@ -14,6 +14,8 @@ centroid_case() {  # layout shift_nm axis nets
 run_case centroid_pair_p_cc pass --says "PASS centroid" -- centroid pair_p_cc build/tilers:build/leaves "ga gb" "$TEST_TMP/centroid/pair_p_cc"
 run_case centroid_pair_dnw_cc pass --says "PASS centroid" -- centroid pair_dnw_cc build/tilers:build/leaves "ga gb" "$TEST_TMP/centroid/pair_dnw_cc"
 run_case centroid_mirror_n_124 pass --says "PASS centroid" -- centroid mirror_n_124 build/tilers:build/leaves "d0 d1 d2" "$TEST_TMP/centroid/mirror_n_124"
+run_case centroid_mirror_n_11 pass --says "PASS centroid" -- centroid mirror_n_11 build/tilers:build/leaves "d0 d1" "$TEST_TMP/centroid/mirror_n_11"
+run_case centroid_mirror_p_11 pass --says "PASS centroid" -- centroid mirror_p_11 build/tilers:build/leaves "d0 d1" "$TEST_TMP/centroid/mirror_p_11"
 
 # an interdigitated pair has no common centroid
 run_case centroid_pair_n_id fail --says "differ by 453.333 nm" -- centroid pair_n_id build/tilers:build/leaves "ga gb" "$TEST_TMP/centroid/pair_n_id"
