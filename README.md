@@ -19,8 +19,8 @@ project builds.
 | `make` | builds every layout and netlist into build/ and runs `signoff run signoff/integrator.toml` |
 | `make test` | builds, then runs the tests (own checks and the sign-off run) and prints the open items |
 | `make study` | device study at tt, ss and ff (doc/devices.md sections 1 to 7) |
-| `make passives` | resistor segment, MiM tile and DAC driver figures (doc/devices.md sections 8 to 10) |
-| `make arrays` | extracted resistor chains against the unit segment (doc/tilers.md section 4) |
+| `make passives` | resistor segments, MiM tile and DAC driver figures (doc/devices.md sections 8 to 10) |
+| `make arrays` | extracted resistor and cap1 arrays against their design values and kit device counts (doc/tilers.md section 4) |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that the
 open items of signoff/pending remain, and nothing else fails. CI runs

@@ -409,25 +409,61 @@ gm of each device), or 6.4 uVrms over 20 Hz to 20 kHz, which uses most of the
 inverters will therefore need a longer leaf than the unit finger, which the OTA
 adds as a further unit length.
 
-## 8. Resistor segment
+## 8. Resistor segments
 
-The tap resistors, R1 and the sense resistors are series chains of the
-res_segment leaf, one sky130_fd_pr__res_xhigh_po_1p41 segment with a drawn body
-of 8.12 um, which Magic extracts as l = 8.28 um. The segment targets
-R1/4 = 12.275 kOhm, and a DAC tap of 24 segments targets 294.6 kOhm.
+Every resistor of the integrator is drawn as few, long
+sky130_fd_pr__res_xhigh_po_0p69 devices, because the kit model evaluates a
+voltage-dependent body resistor in every device at every Newton iteration
+(doc/sim_budget.md). The tap segment is one DAC tap, and the sense segment is
+half of a 500 kOhm sense resistor. Each is a leaf of its own, drawn straight
+with a contact head at each end, and each has a dummy with its heads tied on
+metal1 for the end of an array. Magic extracts a body 0.16 um longer than
+drawn. The segments are listed below.
+
+| Leaf | Use | Kit length | Drawn body | Value at tt | Dummy |
+|---|---|---|---|---|---|
+| res_tap_segment | one DAC tap, and one sixth of R1 | 93.41 um | 93.25 um | 294.6 kOhm | res_tap_dummy |
+| res_sense_segment | half of a sense resistor | 79.27 um | 79.11 um | 250.0 kOhm | res_sense_dummy |
+
+The leaves res_tap_unit and res_sense_unit are the same segments without the
+substrate tap, for the resistor-array tiler (doc/tilers.md section 4).
+
+The width was chosen from the kit's matching figure. The model scales the body
+by 1 + 4.64 % um / sqrt(w l) times a unit Gaussian, so the sigma of one
+segment falls with the square root of its area, while its length, area and
+plate capacitance grow with the width for the same value. Table 8.1 gives the
+tap segment at the four widths of the kit, computed by hand from the model, with
+the plate capacitance scaled from the 1.3 fF of the 0.35 um tap.
+
+| Width | Kit length | Sigma of one tap | Sigma of R1 (six in parallel) | Body area | Plate capacitance |
+|---|---|---|---|---|---|
+| 0.35 um | 39.97 um | 1.24 % | 0.51 % | 12 um2 | 1.3 fF |
+| 0.69 um | 93.41 um | 0.58 % | 0.24 % | 60 um2 | 6.4 fF |
+| 1.41 um | 199.41 um | 0.28 % | 0.11 % | 273 um2 | 29 fF |
+| 2.85 um | 411.49 um | 0.14 % | 0.06 % | 1155 um2 | 122 fF |
+
+With a one-bit DAC every resistor error is linear in the bit stream, so the
+mismatch of a tap changes one FIR coefficient, and the mismatch between the p
+and n sides gives an offset and a gain error. The 0.69 um width holds one
+segment to 0.58 % sigma, R1 to 0.24 % and the p-to-n difference of R1 to
+0.33 %, at a fifth of the plate capacitance of the 1.41 um width. It is also
+the narrowest width without the kit's current-crowding term. A sense resistor
+of two segments has 0.44 % sigma.
 
 The figures of sections 8 to 10 are printed by `make passives`, which runs
-`bash benches/passives/run.sh build/passives`, here at commit f24cb2c. The run script takes
-the extracted netlists from `signoff extract signoff/integrator.toml` and
-simulates them with ngspice at the five sign-off corners, all at 27 C and
-1.2 V. The model header of a corner holds the .param and .include lines of the
-.lib section of its transistor corner in sky130.lib.spice, with the nominal
-resistor and capacitor files replaced by the low or high ones and the paths
-resolved, and it is written into the run folder. The run fails
-on a missing netlist, an ngspice error or a missing or unreadable figure, and
-the checks are made by benches/passives/check.tcl on the printed figures.
+`bash benches/passives/run.sh build/passives`, here at commit 32393a6. The run
+script takes the extracted netlists from `signoff extract
+signoff/integrator.toml` and simulates them with ngspice at the five sign-off
+corners, all at 27 C and 1.2 V. The model header of a corner holds the .param
+and .include lines of the .lib section of its transistor corner in
+sky130.lib.spice, with the nominal resistor and capacitor files replaced by the
+low or high ones and the paths resolved, and it is written into the run folder.
+The run fails on a missing netlist, an ngspice error or a missing or unreadable
+figure, and the checks are made by benches/passives/check.tcl on the printed
+figures.
 
-The hand figure is the kit equation of the segment.
+The hand figure is the kit equation of the segment, whose current-crowding
+term is zero at w = 0.69 um.
 
     R      = 2 rhead + rbody
     weff   = w - 0.056 um,  leff = l - 0.0592 um
@@ -443,25 +479,22 @@ The kit parameters of each resistor corner are listed below.
 | low | ss_rclow, ff_rclow | 1700 Ohm/sq | 0.875 |
 
 The simulated segment is an operating point of the extracted cell with 1 mV
-across it, both ends near 0.45 V as in the integrator and the substrate at
-0 V. The simulated tap is 24 extracted segments in series at the same bias.
-Table 8.1 gives both at every sign-off corner, as printed by
-`make passives`.
+across it, the r1 end at 0.4495 V as on the virtual ground and the substrate at
+0 V. Table 8.2 gives both segments at the three resistor corners, as printed by
+`make passives`. The ss and ff corners with the same resistor files give the
+same figures, because the transistor corner does not move the segments.
 
-| Corner | Segment, hand | Segment, simulated | Difference | Tap, hand | Tap, simulated | Tap against 294.6 kOhm |
-|---|---|---|---|---|---|---|
-| tt | 12.2792 kOhm | 12.2762 kOhm | -0.024 % | 294.700 kOhm | 294.628 kOhm | +0.01 % |
-| ss_rchigh | 14.1176 kOhm | 14.1142 kOhm | -0.024 % | 338.823 kOhm | 338.740 kOhm | +14.98 % |
-| ff_rclow | 10.4407 kOhm | 10.4381 kOhm | -0.025 % | 250.577 kOhm | 250.515 kOhm | -14.96 % |
-| ss_rclow | 10.4407 kOhm | 10.4381 kOhm | -0.025 % | 250.577 kOhm | 250.515 kOhm | -14.96 % |
-| ff_rchigh | 14.1176 kOhm | 14.1142 kOhm | -0.024 % | 338.823 kOhm | 338.740 kOhm | +14.98 % |
+| Resistor corner | Tap, hand | Tap, simulated | Difference | Against 294.6 kOhm | Sense, hand | Sense, simulated | Difference | Against 250 kOhm |
+|---|---|---|---|---|---|---|---|---|
+| nominal (tt) | 294.666 kOhm | 294.596 kOhm | -0.024 % | -0.001 % | 250.060 kOhm | 250.001 kOhm | -0.024 % | +0.000 % |
+| high (ss_rchigh, ff_rchigh) | 338.861 kOhm | 338.781 kOhm | -0.024 % | +15.00 % | 287.565 kOhm | 287.497 kOhm | -0.024 % | +15.00 % |
+| low (ss_rclow, ff_rclow) | 250.471 kOhm | 250.411 kOhm | -0.024 % | -15.00 % | 212.556 kOhm | 212.505 kOhm | -0.024 % | -15.00 % |
 
-At tt the hand figure lies 0.034 % above the 12.275 kOhm target, and the
-simulated segment 0.024 % below the hand figure. Each of the two must stay
-within 1 %. The hand figure leaves out the substrate term of the kit model,
-which lowers the body with the voltage between the r1 end and the substrate,
-here 0.45 V. The transistor corner does not move the segment, so the ss and ff
-corners with the same resistor files give the same figures.
+At tt each hand figure must stay within 1 % of its target and each simulated
+segment within 1 % of its hand figure. The hand figure leaves out the
+substrate term of the kit model, which lowers the body by 0.024 % with the
+r1 end 0.45 V above the substrate, and the lengths were set so that the
+simulated segments meet 294.6 kOhm and 250.0 kOhm at that bias.
 
 ## 9. MiM tile
 
@@ -526,8 +559,8 @@ of the drivers sits on vrefp. The bias of each finger is listed below.
 | Corner | ss_rclow, 27 C | ss_rclow, 27 C |
 
 The on-resistance is the 5 mV drop over the drain current of the extracted
-finger, and the tap is the simulated 24-segment tap of Table 8.1 at ss_rclow,
-250.515 kOhm. Table 10.1 gives the fingers at ss_rclow, as printed by
+finger, and the tap is the simulated tap segment of Table 8.2 at ss_rclow,
+250.411 kOhm. Table 10.1 gives the fingers at ss_rclow, as printed by
 `make passives`, with the plan's hand figure of about 50 kOhm um for the PMOS
 with its n-well on vdd.
 
@@ -537,7 +570,7 @@ with its n-well on vdd.
 | pfet_short | vdd | 2500 Ohm | 3910.7 Ohm | 78.2 kOhm um | 1.56 % | within 25 % of the hand figure, fails at +56.4 % |
 | nfet_short | p-substrate | | 806.2 Ohm | 1.61 kOhm um | 0.322 % | at most 1 %, passes |
 
-The PMOS with its n-well on vrefp meets the 1 % limit of 2505 Ohm with a margin
+The PMOS with its n-well on vrefp meets the 1 % limit of 2504 Ohm with a margin
 of 20 %, and the NMOS with a factor of three. A first size of 16 um met it with
 0.2 % of margin only (0.998 % of the tap). The PMOS with its n-well on vdd
 measures 56 % above the plan's hand figure, so that comparison fails and stays

@@ -76,23 +76,81 @@ The bulk port is vss for an nfet array, whose ring taps the substrate, and b
 for a pfet array and for an nfet array in deep n-well, which also has the port
 nw.
 
-The finger orders are listed below.
+The finger orders of the pair are listed below.
 
 | Pattern | Order |
 |---|---|
 | pair, interdigitated | drain-sharing doubles AABB...; an odd count puts a single finger of each device at the ends (A BBAA ... B) |
 | pair, centroid, 2 fingers each | one row ABBA |
 | pair, centroid, 4 or more fingers each | two rows in ABBA order, the second the first reversed, so that both devices are point-symmetric |
-| mirror, every count even and at most one odd number of doubles | doubles placed symmetrically, the odd one at the centre |
-| mirror, otherwise | doubles interleaved, a single finger of an odd count at an end |
 
-A common-centroid pair with an odd finger count, a ratio or count below one, a
-count that is not a whole number, an unknown leaf or pattern and a missing leaf
-file stop the tiler with an error before anything is written. The mirror
-reports the arrangement that it chose.
+The mirror places its devices in one row. A row that reads the same from both
+ends puts every centroid at its centre. Under the sharing rule such a row
+exists when every count is even and at most two devices have a count of 2 mod
+4 (an odd number of doubles). Of these two, the device with more fingers takes
+a single finger at each end, the reference on equal counts, and the other takes
+the centre double. The remaining doubles are split evenly between the two
+halves and interleaved, and the second half is the first reversed. A 1:1 mirror
+with 2 fingers per step is thus placed as d0 d1 d1 d0.
+
+Where no symmetric row exists, a depth-first search over every row that the
+sharing rule allows looks for one in which all centroids are equal. It
+compares, in whole numbers, twice the position sum of each device with its
+count times the number of fingers less one, and it is run up to 24 fingers. A
+row that it finds is placed. Otherwise the doubles are interleaved, with a
+single finger of an odd count at an end. A ratio set with more than two odd
+counts has no row under the sharing rule.
+
+The tiler prints the row with its arrangement, and a note on how the row was
+chosen. The notes are listed below.
+
+| Arrangement | Note | Example |
+|---|---|---|
+| common-centroid | symmetric row, every centroid at the centre | 1:1, 2 fingers per step |
+| common-centroid | no symmetric row exists, this row was found by search and has equal centroids | 1:3:3, 2 fingers per step |
+| interleaved | no common-centroid row exists, because an odd count cannot be centred in a row of even length | 1:1, 1 or 3 fingers per step |
+| interleaved | no common-centroid row exists (exhaustive search) | 1:2:4, 1 finger per step |
+| interleaved | no symmetric row exists, and rows of more than 24 fingers are not searched | 1:2:2, 5 fingers per step |
+
+Where one device takes the ends, the two end dummies sit on its drain net
+instead of the source, so that its drain carries two extra dummy gates and
+their junctions. In the 1:1 instances this is the reference d0.
+
+The rows of the test cases of tests/test_tilers.sh and the centroid test of
+each are listed below, from `bash tests/run.sh tilers` at commit 8ca0a89. An
+interleaved row must fail the centroid test.
+
+| Ratios | Fingers per step | Leaf | Row | Centroid test |
+|---|---|---|---|---|
+| 1:1 | 1 | nfet | d0 d1 | fails, 1,360 nm |
+| 1:1 | 2 | nfet | d0 d1 d1 d0 | passes, 0.000 nm |
+| 1:1 | 3 | nfet | d0 d0 d0 d1 d1 d1 | fails, 4,080 nm |
+| 2:2 | 1 | pfet | d0 d1 d1 d0 | passes, 0.000 nm |
+| 1:3 | 2 | nfet_dnw | d1 d1 d1 d0 d0 d1 d1 d1 | passes, 0.000 nm |
+| 3:1 | 2 | pfet | d0 d0 d0 d1 d1 d0 d0 d0 | passes, 0.000 nm |
+| 1:2:4 | 2 | nfet | d2 d2 d1 d1 d2 d2 d0 d0 d2 d2 d1 d1 d2 d2 | passes, 0.000 nm |
+| 1:3:3 | 2 | nfet | d1 d1 d2 d2 d2 d2 d0 d0 d1 d1 d1 d1 d2 d2 | passes, 0.000 nm |
+| 1:2:4 | 1 | nfet | d0 d2 d2 d1 d1 d2 d2 | fails, 4,760 nm |
+
+The script tests/cases/mirror/sweep.tcl builds the row of every ratio set up
+to 25 fingers, with the counts in every order up to 10 fingers. It checks the
+finger counts, the sharing rule (column_kinds) and the centroids of each row in
+whole numbers, and it checks each claim against a brute-force search over
+finger orders. `tclsh tests/cases/mirror/sweep.tcl 10 24 5000` at commit
+8ca0a89 found every claim right over 10,155 ratio sets (2,493 placed and
+7,662 refused for more than two odd counts), with 2,222 of them (up to 24
+fingers) checked by brute force, and the largest search took 3,090 nodes
+(counts 6 4 4 4 2 2 2). The test suite runs it with brute force up to 20
+fingers.
+
+A common-centroid pair with an odd finger count, a mirror with more than two
+odd counts, a ratio or count below one, a count that is not a whole number, an
+unknown leaf or pattern and a missing leaf file stop the tiler with an error
+before anything is written.
 
 The instances of the sign-off configuration are listed below. Each passes drc,
-lvs with sizes and pex.
+lvs with sizes and pex, and the centroid test passes on every common-centroid
+instance.
 
 | Cell | Tiler | Content | Devices with dummies |
 |---|---|---|---|
@@ -100,58 +158,113 @@ lvs with sizes and pex.
 | pair_p_cc | pair | pfet, common-centroid, 4 fingers each | 12 |
 | pair_dnw_cc | pair | nfet in deep n-well, common-centroid, 4 fingers each | 12 |
 | mirror_n_124 | mirror | nfet, 1:2:4 with 2 fingers per step, common-centroid | 16 |
+| mirror_n_11 | mirror | nfet, 1:1 with 2 fingers per step, common-centroid | 6 |
+| mirror_p_11 | mirror | pfet, 1:1 with 2 fingers per step, common-centroid | 6 |
 
 ## 3. Centroid test
 
 The check checks/centroid.tcl runs under Magic on a cell's .mag. It flattens
-and extracts the cell, assigns each transistor or MiM capacitor to the device
-whose net (given per device, such as ga and gb for a pair or d0 to dk for a
-mirror) is on one of its terminals, leaves out dummies (source and drain on
-one net), and takes the area-weighted centre of the gate or plate regions of
-each device. It fails when two centres differ by more than one manufacturing
-grid (5 nm) in x or in y, when a device has no region, when the cell holds no
-device, and when the layout cannot be read or extracted. `make test` runs it on
-pair_p_cc, pair_dnw_cc and mirror_n_124, and on pair_n_id, which has no common
-centroid and must fail (453 nm). The small layouts of
+and extracts the cell, assigns each transistor, resistor or MiM capacitor to
+the group whose net is on one of its terminals, leaves out dummies (source and
+drain, or both ends, on one net), and takes the area-weighted centre of the
+gate, body or plate regions of each group. A group is named by one net (ga and
+gb for a pair, d0 to dk for a mirror) or by several nets joined by a plus sign
+(rp0+tp1_0+...+tp6_0 for the p side of the DAC array). The test fails when two
+centres differ by more than one manufacturing grid (5 nm) in x or in y, when a
+group has no region, when a device belongs to two groups, when the cell holds
+no device, and when the layout cannot be read or extracted.
+
+`make test` runs it on pair_p_cc, pair_dnw_cc, mirror_n_124, mirror_n_11 and
+mirror_p_11, on the two sides and on the four roles (R1 and taps of each side)
+of res_dac, on the two chains of res_sense and on the two capacitors of
+mim_cap1 and mim_small. The
+interdigitated pair_n_id has no common centroid and must fail (453 nm), as
+must the first segments of the two sense chains alone (1,690 nm) and a single
+tap of each side (3,380 nm). The small layouts of
 tests/cases/centroid/draw.tcl place one gate of device A at the centre and two
 gates each of B and C symmetric about it, so that moving the A gate by one grid
 step moves its centroid by exactly one step.
 
 ## 4. Resistor array
 
-The resistor-array tiler tilers/resistor_array.tcl places res_unit segments
-(the res_segment leaf without its tap) side by side on a pitch of 2.41 um,
-with a dummy segment (res_unit_dummy, heads tied on metal1) at each end, inside
-a p+ guard ring that is the substrate port sub and that also ties the dummies.
-The modes are listed below. The tiler takes the mode, the segment count, the
-cell name, the output folder and the leaf folder.
+The resistor-array tiler tilers/resistor_array.tcl places unit segments of one
+kind (res_tap_unit or res_sense_unit, doc/devices.md section 8) side by side
+on a pitch of 1.69 um, with a dummy segment (res_tap_dummy or
+res_sense_dummy, heads tied on metal1) at each end, inside a p+ guard ring that
+is the substrate port sub and that also ties the dummies. Every segment is
+placed the same way up, and Magic extracts its upper head as the kit terminal
+r0 and its lower head as r1, the one terminal that the kit's substrate term
+reads. The subcircuit keeps that order, so the extracted and the written
+netlists agree terminal for terminal. The modes are listed below.
 
 | Mode | Content | Ports |
 |---|---|---|
-| series | one chain of n segments, joined head to head alternately at the top and the bottom on metal1 | r0, r1, sub |
-| parallel | n segments between two metal1 buses | r0, r1, sub |
-| pair | two chains of n segments each in ABBA order, so that both have one centroid; links that pass over the other chain run on metal2 tracks inside the heads | a0, a1, b0, b1, sub |
+| series | one chain of n segments from the upper head of the first, joined alternately at the bottom and the top | r0, r1, sub |
+| parallel | n segments between two metal1 buses | r0 (upper heads), r1 (lower heads), sub |
+| pair | two chains of n segments each in ABBA order, so that both have one centroid | a0, a1, b0, b1, sub |
+| dac | n taps and an R1 of n segments in parallel on each side, 4n segments | rp0, rp1, rn0, rn1, tp1_0 to tpn_1, tn1_0 to tnn_1, sub |
 
-A count below one or not a whole number, an odd count for a pair, an unknown
-mode and a missing leaf stop the tiler with an error before anything is
-written.
+The tiler takes the mode, the segment kind (tap or sense), the count, the cell
+name, the output folder and the leaf folder. Links between neighbours run on
+metal1 along the heads. Links and buses between segments that are not
+neighbours run on metal2 tracks inside the heads, at most two in each row of
+heads.
+
+In the dac mode the sides follow p n n p in every group of four, so the two
+sides have one centroid. Mirror positions about the centre hold the same side
+and the same role, R1 or tap, so the R1 units and the taps of each side also
+share that centroid. The roles alternate outwards from the centre, and the taps
+of each side are numbered from the left, so tap k of the p side and of the n
+side sit two positions apart. Every tap keeps its own two ports, with r0 (port
+_0) for the driver and r1 (port _1) for the virtual ground, and the R1 units of
+a side are joined on two metal2 tracks, r0 for the input and r1 for the virtual
+ground. The substrate term then reads the quiet virtual ground on both sides.
+An odd tap count is refused.
+
+A count below one or not a whole number, an odd count for a pair or a DAC
+array, an unknown mode or kind and a missing leaf stop the tiler with an error
+before anything is written.
 
 The instances of the sign-off configuration are listed below. Each passes drc,
-lvs with sizes and pex. Table 4.1 gives the value of each extracted chain at tt
-against the extracted unit segment times the count, as printed by
-`make arrays` (`bash benches/arrays/run.sh build/arrays`) at commit f24cb2c,
-which fails beyond 1 %.
+lvs with sizes and pex, and the centroid test holds the p and n groups of each
+to one centroid.
 
-| Cell | Mode | Segments | Extracted at tt | Unit times count |
+| Cell | Mode | Order | Kit devices | Area |
 |---|---|---|---|---|
-| res_r1 | series | 4 | 49.105 kOhm | 49.105 kOhm |
-| res_tap | series | 24 | 294.628 kOhm | 294.628 kOhm |
-| res_sense | series | 41 | 503.323 kOhm | 503.323 kOhm |
-| res_r1_pair | pair | 4 each | 49.105 kOhm each | 49.105 kOhm |
-| res_par4 | parallel | 4 | 3.069 kOhm | 3.069 kOhm |
+| res_dac | dac, tap, 6 | tp1 rn tn1 rp tp2 rn tn2 rp tp3 rn tn3 rp rp tn4 rn tp4 rp tn5 rn tp5 rp tn6 rn tp6 | 26 | 4,720 um2 |
+| res_sense | pair, sense, 2 | a b b a | 6 | 1,181 um2 |
 
-The chains agree with the unit to the printed digits, because the extraction
-for sign-off carries wiring capacitance and no wiring resistance.
+The two arrays hold 32 kit resistor devices, dummies included, which is the
+cap of doc/sim_budget.md.
+
+`make arrays` (`bash benches/arrays/run.sh build/arrays`) extracts res_dac,
+res_sense and mim_cap1 with `signoff extract`, counts their kit devices and
+simulates them at tt, each resistor with 1 mV across it and its r1 end at
+0.4495 V, and each cap1 capacitor in an AC analysis at 1 kHz with its top
+plate driven and every other port held. The checks of benches/arrays/check.tcl
+fail beyond 1 % of the design value, when R1 differs by more than 1 % from
+the six taps of its side in parallel, when a count differs, when the two
+arrays hold more than 32 resistor devices, when any kit device carries m= or
+mult= (ngspice drops both on these passives), and when a unit of res_dac runs
+from a port ending in 1 to one ending in 0. Table 4.1 gives the figures of
+`make arrays` at commit 32393a6.
+
+| Figure | p side | n side | Design | Check |
+|---|---|---|---|---|
+| each tap | 294.596 kOhm | 294.596 kOhm | 294.6 kOhm | -0.001 %, passes |
+| R1 | 49.0994 kOhm | 49.0994 kOhm | 49.10 kOhm, and the six taps in parallel | -0.001 % and +0.000 %, passes |
+| sense resistor | 500.002 kOhm | 500.002 kOhm | 500 kOhm | +0.000 %, passes |
+| cap1 | 15.4087 pF | 15.4154 pF | 15.27 pF | +0.91 % and +0.95 %, passes |
+| kit devices | 26 in res_dac, 6 in res_sense, 102 in mim_cap1 | | 26, 6, 102, at most 32 resistors | passes |
+| multipliers, reversed units | 0, 0 | | 0, 0 | passes |
+
+The resistors agree with their leaves to the printed digits, because the
+extraction for sign-off carries wiring capacitance and no wiring resistance.
+The cap1 capacitors read 0.9 % above 15.27 pF, of which 0.56 % is the
+plate-to-plate wiring of each tile (doc/devices.md section 9) and the rest the
+wiring between the plates in the array. They pass within the 1 % limit with
+little margin, and the routing of the integrator will add to them, so the
+integrator datasheet must take cap1 from its own extraction.
 
 ## 5. MiM array
 
