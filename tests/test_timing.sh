@@ -284,9 +284,9 @@ done
 # trnoise seed
 # ------------------------------------------------------------------------------
 
-# Two runs of one trnoise deck with a fixed rndseed. ngspice 45 fills the
-# Gaussian pool of trnoise before it reads the seed, so the draws differ; this
-# case fails once a release makes them repeat and the datasheet must change.
+# Two runs of one trnoise deck with a fixed rndseed. The draws of ngspice 45
+# differ from run to run; this case fails once a release makes them repeat,
+# and the simulation-budget datasheet must then change.
 timing_trnoise_repeat() {
     local dir=$timing_tmp/trnoise_repeat
     rm -rf "$dir"

@@ -72,8 +72,8 @@ run_one() {
         echo ".csparam max_step=$max_step"
     } >"$dir/header.spice"
 
-    # rndseed is kept for trnoise although ngspice 45 fills the Gaussian pool
-    # of trnoise before it reads the seed, so trnoise draws differ run to run
+    # trnoise is given a seed, but its draws in ngspice 45 differ from run to
+    # run all the same
     printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=4059\n' >"$dir/.spiceinit"
     if ! tclsh "$here/netlist.tcl" -transistors "$transistors" -clocks "$length" \
         -dir "$dir" -resistor "$resistor" -input "$input" >"$dir/netlist.txt" 2>&1; then

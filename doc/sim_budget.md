@@ -1,5 +1,11 @@
 # First integrator: simulation budget
 
+The plan now draws every resistor of the integrator as a long
+res_xhigh_po_0p69 device, 32 kit resistor devices in all, dummies included.
+Sections 1 to 7 hold the measurements of the first plan with 378 short
+segments, made with the benches of commit 69890d4. Section 8 holds those of the
+present plan.
+
 ## 1. Timing netlist
 
 The modulator bench runs the extracted integrator for about 8,700 clocks at
@@ -186,3 +192,195 @@ KLU is compiled into this ngspice but is not its default. With `option klu`
 added to the control block of timing.sp, N = 400 with linear segments at tt
 took 55.4 s against 62.2 s with Sparse 1.3 in the same pair of runs, with the
 same iteration count.
+
+## 8. Long resistor units
+
+### 8.1 Netlist
+
+The timing netlist of commit 5347885 follows the present plan. It reads the
+unit lengths and the model from leaves/lib/res.tcl and the tile side from
+leaves/lib/mim.tcl, and it stops when a value is missing or is not a positive
+number. The parts that changed from section 1 are listed below. The OTA, bias,
+CMFB, dummy transistors and parasitic capacitors are as in section 1.
+
+| Part | Devices | Content |
+|---|---|---|
+| DAC drivers | 24 | 12 inverters of L = 0.15 um, pfet 20 um with its n-well on vrefp, nfet 2 um |
+| DAC array | 26 | res_xhigh_po_0p69, l = 93.41 um (294.7 kOhm at tt), one unit for each tap, six units in parallel for each R1, one dummy at each end |
+| Sense array | 6 | res_xhigh_po_0p69, l = 79.27 um, two units in series for each side, one dummy at each end |
+| MiM tiles | 102 | cap_mim_m3_1 of 15.805 um square, 30 in parallel for each cap1 and 42 tied to vss |
+
+Every unit has its r0 end on the driven net (input, driver or output), the
+same way round on both sides. A dummy has r0, r1 and its substrate on vss. The
+linear copy of the resistor (timing_segment) takes the kit formula for the
+width of res(width), which has no current-crowding term from 0.69 um up. It
+reads within 0.1 % of the kit unit at tt, ll and hh (test timing_linear_*).
+
+### 8.2 Step and input forms
+
+The testbench takes a maximum step and one of four input forms for each case
+(`N:CORNER:MODEL:INPUT:STEP` in run.sh). The settings are listed below.
+
+| Setting | Value | Meaning |
+|---|---|---|
+| STEP | free | no maximum step, `set nostepsizelimit` and no tmax on the tran line |
+| STEP | limited | maximum step of 6.25 ns |
+| INPUT | fine | PWL noise with a Gaussian sample every 62.5 ns, 0.17 mV rms |
+| INPUT | clock | PWL noise with one sample a clock at mid-clock, 85 uV rms |
+| INPUT | trnoise | ngspice trnoise with a 250 ns step, 85 uV rms, clock, tap edges and stop time half a clock after the noise grid |
+| INPUT | quiet | no noise |
+
+The rms of a sample goes with the square root of the sample rate, so every
+form has the in-band density of the fine form. Noise is interpolated linearly
+between samples in all three forms. Without a maximum step ngspice still limits
+the step to a fiftieth of the run, which is above a clock for runs of 64 clocks
+and more.
+
+The outputs at the clock instants are taken from the written waves by linear
+interpolation between the two nearest time points (clocks.tcl). A case with a
+free step is compared with the same case at 6.25 ns when both are in one
+invocation (compare.tcl), and the largest differences of the differential
+output and of the output common mode over all 256 clocks are given.
+
+### 8.3 Measured cost
+
+The figures of this section were made in a tree that holds benches/timing
+and leaves/lib of commit 5347885 (git archive), at 27 C, 1.2 V and nominal
+passives, one thread for each run and two runs at a time. The other cores of
+the machine were in use by other work (load average 1 to 3 on 8 cores). The
+four invocations ran in this order, with K = 1 and then K = 2:
+
+```
+TIMING_RUNS=build/runs/timing/newplan/repeatK bash benches/timing/run.sh 120:tt 120:ss 120:ff 120:tt:kit:clock:limited 120:ss:kit:clock:limited 120:ff:kit:clock:limited 120:tt:kit:trnoise 120:tt:kit:fine 120:tt:kit:fine:limited
+TIMING_RUNS=build/runs/timing/newplan/capK bash benches/timing/run.sh 100:tt 100:ss 100:ff 90:tt 90:ss 90:ff 80:tt 80:ss 80:ff
+```
+
+Each case runs 256 and 64 clocks. Iterations a clock and the full run of
+8,700 clocks are taken from the difference of the two, as in section 2, and the
+model load of about 4 s is not included. The results at N = 120 are listed
+below. The iteration counts were the same in both repeats. The differences are
+against the limited case of the same corner and input.
+
+| Corner | Input | Step | Iterations/clock | Points/clock | ms/it, repeat 1 | ms/it, repeat 2 | Full run 1, min | Full run 2, min | Differential, mV | Common mode, mV |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | clock   | free    |  93.5 | 23.8 | 0.581 | 0.624 |  7.9 |  8.6 | 0.390 | 0.076 |
+| ss | clock   | free    |  97.9 | 25.1 | 0.582 | 0.625 |  8.3 |  8.6 | 0.345 | 0.120 |
+| ff | clock   | free    |  89.5 | 23.0 | 0.590 | 0.683 |  7.8 |  9.0 | 0.342 | 0.040 |
+| tt | clock   | limited | 177.7 | 57.0 | 0.597 | 0.684 | 15.5 | 18.0 | reference | reference |
+| ss | clock   | limited | 171.2 | 57.4 | 0.601 | 0.598 | 14.9 | 15.0 | reference | reference |
+| ff | clock   | limited | 172.5 | 56.0 | 0.612 | 0.640 | 15.4 | 16.1 | reference | reference |
+| tt | trnoise | free    |  93.5 | 23.9 | 0.565 | 0.613 |  7.7 |  8.4 | see 8.4 | see 8.4 |
+| tt | fine    | free    | 114.1 | 35.7 | 0.581 | 0.598 |  9.6 |  9.7 | 0.096 | 0.019 |
+| tt | fine    | limited | 181.5 | 65.1 | 0.597 | 0.619 | 15.7 | 16.4 | reference | reference |
+
+A clock without a maximum step takes 90 to 98 iterations, not the 78 that the
+plan (section 7 of the architecture) assumes. In the waves of the tt case of
+repeat 1, about 13 of the 24 points of a clock lie between 5 ns and 10 ns after
+the clock, at the 2 ns tap edges and just after them. The free step with one
+noise sample a clock costs about half of the limited step, and the fine noise
+adds 20 iterations a clock. An iteration costs 0.57 ms to 0.68 ms at N = 120.
+
+The share of the kit resistors was taken from one more invocation from the
+same sources,
+`TIMING_RUNS=build/runs/timing/newplan/linear bash benches/timing/run.sh 120:tt:linear 90:tt:linear 120:tt:kit 90:tt:kit`,
+whose results at tt with one noise sample a clock are listed below. The
+iteration counts are those of the kit model.
+
+| N | Resistor model | ms/it | Full run, min |
+|---|---|---|---|
+| 120 | kit    | 0.568 | 7.8 |
+| 120 | linear | 0.240 | 3.3 |
+|  90 | kit    | 0.505 | 6.8 |
+|  90 | linear | 0.177 | 2.4 |
+
+The 32 kit resistor devices cost 0.33 ms an iteration, about 10 us each, and a
+transistor about 2.1 us. At N = 120 the kit resistors are about 58 % of the
+cost of an iteration.
+
+The free step moves the differential output at the clock instants by at most
+0.39 mV and the common mode by at most 0.12 mV against the 6.25 ns step. The
+operating point over the second half of the 256-clock runs at N = 120 is
+listed below, from the free cases with clock noise. The limited cases agree
+within 0.06 uA and 1 mV.
+
+| Corner | Supply current | vrefp current | Differential output | Output common mode | vbn | vbp |
+|---|---|---|---|---|---|---|
+| tt | 35.79 uA | 9.44 uA | -0.421 V to -0.026 V | 0.434 V to 0.462 V | 0.177 V | 0.879 V |
+| ss | 32.67 uA | 9.48 uA | -0.424 V to -0.035 V | 0.434 V to 0.463 V | 0.215 V | 0.851 V |
+| ff | 39.13 uA | 9.51 uA | -0.417 V to -0.019 V | 0.434 V to 0.461 V | 0.138 V | 0.909 V |
+
+### 8.4 trnoise sources
+
+ngspice 45 ran the trnoise case at tt to the stop time in both repeats, at
+256 and at 64 clocks, with no "timestep too small". The clock and the tap
+edges were placed half a clock after the 250 ns noise grid, and the stop time
+on a clock instant. Its cost equals that of the PWL form with one sample a
+clock.
+
+The trnoise draws are not reproducible. With `set rndseed=4059` in
+.spiceinit the two repeats differ by 0.68 mV of differential output and
+0.08 mV of common mode at the clock instants, more than the error of the free
+step, so no trnoise run can be compared with a reference. The two repeats of
+every PWL case agree exactly. In scratch decks with two trnoise sources, a
+seed given by `set rndseed` in spinit, in .spiceinit or in the control block,
+by `setseed` or by `.options seed` did not make two runs agree either. The cause
+inside ngspice was not traced. The test timing_trnoise_seed_ignored keeps the
+case. A trnoise source therefore breaks the rule of fixed seeds, and the PWL form
+with one sample a clock stands in for it at the same cost, as a stated
+deviation.
+
+The trnoise case draws 1.3 uA more supply current than the PWL case (37.1 uA).
+A copy of its 256-clock folder of repeat 1 with both noise sources set to 0 V,
+run by `ngspice -b benches/timing/timing.sp` in that folder, gives the same
+37.07 uA, so the difference comes from the half-clock shift of the start and
+not from the noise.
+
+### 8.5 Transistor cap
+
+The full runs of 8,700 clocks with a free step and one noise sample a clock
+are listed below for both repeats, with the slower of the two in the last
+column. The 120-transistor rows are those of section 8.3.
+
+| N | Corner | Iterations/clock | ms/it, repeat 1 | ms/it, repeat 2 | Full run 1, min | Full run 2, min | Slower, min |
+|---|---|---|---|---|---|---|---|
+| 120 | tt | 93.5 | 0.581 | 0.624 | 7.9 | 8.6 |  8.6 |
+| 120 | ss | 97.9 | 0.582 | 0.625 | 8.3 | 8.6 |  8.6 |
+| 120 | ff | 89.5 | 0.590 | 0.683 | 7.8 | 9.0 |  9.0 |
+| 100 | tt | 93.9 | 0.541 | 0.575 | 7.4 | 7.8 |  7.8 |
+| 100 | ss | 98.9 | 0.577 | 0.662 | 8.3 | 10.0 | 10.0 |
+| 100 | ff | 90.1 | 0.564 | 0.547 | 7.4 | 7.2 |  7.4 |
+|  90 | tt | 93.8 | 0.514 | 0.513 | 7.1 | 7.0 |  7.1 |
+|  90 | ss | 99.2 | 0.527 | 0.505 | 7.7 | 7.3 |  7.7 |
+|  90 | ff | 90.9 | 0.495 | 0.514 | 6.4 | 6.6 |  6.6 |
+|  80 | tt | 95.4 | 0.511 | 0.486 | 7.2 | 6.7 |  7.2 |
+|  80 | ss | 99.1 | 0.500 | 0.470 | 7.2 | 6.8 |  7.2 |
+|  80 | ff | 93.4 | 0.498 | 0.477 | 6.8 | 6.4 |  6.8 |
+
+The cap of 120 transistor instances and 32 kit resistor devices is not
+confirmed. Its slower repeat takes 8.6 to 9.0 minutes at every corner. At
+N = 100 the ss corner takes 8.3 and 10.0 minutes. The largest count that kept
+every corner within 8 minutes on both repeats is 90 transistor instances,
+dummies and DAC drivers included, with 7.7 minutes at ss. This leaves no room
+for the 25 % spread of the machine, which would need about 6.4 minutes at
+every corner. At ss that is 0.45 ms an iteration, which by the costs of
+section 8.3 is about 55 transistors, fewer than the 69 that the netlist needs
+at least. With the linear copy a run
+at N = 120 takes 3.3 minutes, but the copy drops the voltage coefficient of R1
+and the sense resistors, and its effect on thd_db and sndr_db must be shown
+before it is used. A cap of 90 also lies below the 94 active devices
+that the OTA, the DAC drivers and the bias need at ss (design review R14). The
+bound, the bench settings or the plan must change before the cap is set.
+
+### 8.6 Hazards
+
+The bench reads the resistor lengths from leaves/lib/res.tcl at run time, so a
+run names the commit of the leaves as well as that of the bench. The ss and ff
+cases load nominal passives, as the combined library's ss and ff sections do,
+so the resistor corners of the modulator rows were not timed.
+
+The values at the clock instants are interpolated, and the free step places
+fewer points near an instant than the limited step does. Interpolating the
+6.25 ns waves of repeat 1 on the time points of the free run moves the clock
+values by up to 0.11 mV at tt and 0.13 mV at ss (a scratch script on waves.txt
+of both runs), so about a third of the 0.39 mV may be interpolation and not
+error of the solution.
