@@ -1,0 +1,176 @@
+==========================================
+First integrator: design review table
+==========================================
+
+1. Findings of the design review
+================================
+
+The findings R1 to R12 of the design review of the plan are each closed by a
+test or a run. The table names that test and its state. A finding stays open
+in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
+
+.. list-table:: Findings R1 to R12
+   :header-rows: 1
+   :widths: 6 24 40 30
+
+   * - No.
+     - Finding
+     - Test or run that shows it
+     - State
+   * - R1
+     - Common-mode loop through cap1 is positive feedback
+     - cm_loop bench (loop gain through cap1 with a Tian probe, 50 mV kick)
+       and startup bench, five corners, schematic then extracted
+     - not yet built
+   * - R2
+     - Feedforward current too low for GBW and phase margin
+     - ota_ac on the schematic with the feedforward current swept from 2 uA
+       to 6 uA per side, gbw_mhz against 1.1 gmff / CL
+     - not yet built
+   * - R3
+     - Modulator run on the extracted integrator cannot finish within CI
+     - timing calibration of a synthetic netlist (doc/sim_budget.md), then a
+       timed 256-clock run of the extracted integrator at tt
+     - long-unit plan timed (doc/sim_budget.md section 8), cap set to 90
+       transistors and 32 resistor devices; the extracted run is open
+   * - R4
+     - Current budget undercounts; forward-only bias cannot lower the current
+     - sizing check of the device study (doc/devices.md sections 6 and 7),
+       then modulator.current_ua at five corners with vbn and vbp flagged at
+       a clamp
+     - sizing check passes in the tests; benches not yet built
+   * - R5
+     - Short-form SNDR does not see flicker noise below about 1.5 kHz
+     - static noise case at tt, white source against .noise within 0.5 dB;
+       full form once within 1 dB of the short form
+     - not yet built
+   * - R6
+     - OTA noise allowance costs more area than the limit
+     - noise bench on the extracted integrator at every corner, 20 Hz to
+       20 kHz and 1.46 kHz to 20 kHz
+     - device study gives the flicker density per um2; bench not yet built
+   * - R7
+     - Quarter-W input-pair fault does not fail the GBW row
+     - the two quarter-W [[fault]] entries at tt, patched and unpatched
+       gain_db and gbw_mhz side by side
+     - not yet built
+   * - R8
+     - Halved cap1 can be absorbed by the one-bit quantiser
+     - c1 sweep of the loop script from 0.5 to 2.5 with the swing limit;
+       modulator bench on the patched copy
+     - not yet built
+   * - R9
+     - Own deep n-well rule passes on its own planted fault
+     - own guard-ring and deep n-well rule (checks/rings.lydrc) on the
+       clean, deep-n-well-removed and ring-removed copies
+       (tests/test_rings.sh, faults dnw_removed and guard_ring_removed)
+     - run: only the clean copies pass; lvs does not see the removed deep
+       n-well (fault dnw_removed_lvs, listed as a miss)
+   * - R10
+     - Replica current ratio moves with temperature
+     - bias bench printing the OTA-to-reference current ratio at the five
+       corners and the crossings
+     - not yet built
+   * - R11
+     - Forward-only body bias cannot hold the temperature crossings
+     - crossing report with ota_ac and a 256-clock modulator run at the
+       three crossings
+     - not yet built
+   * - R12
+     - Hand-over view comparison barely sees the OTA
+     - view bench on a copy with the model's unity-gain frequency halved
+     - not yet built
+
+2. Findings of the review of the revised plan
+=============================================
+
+The review of the revised resistor and simulation plan raised the findings
+R13 to R17. Each is closed by the test named below and stays in
+signoff/pending until that test has run in full.
+
+.. list-table:: Findings R13 to R17
+   :header-rows: 1
+   :widths: 6 24 40 30
+
+   * - No.
+     - Finding
+     - Test or run that shows it
+     - State
+   * - R13
+     - The 8-minute bound fails at the revised caps, and ten modulator runs
+       overrun CI on two cores
+     - timing bench at the long-unit plan, N = 120 at tt, ss and ff, each
+       twice, against the 6.25 ns reference (doc/sim_budget.md section 8),
+       then a timed 256-clock run of the extracted integrator
+     - held: N = 120 takes 8.6 to 9.0 minutes on the slower repeat; the cap
+       is set to 90 transistors (7.7 minutes at ss); the extracted run is
+       open
+   * - R14
+     - Dummy fingers would break the transistor cap
+     - transistor-instance count of the extracted OTA and integrator,
+       printed with their datasheets, against the cap
+     - not yet built
+   * - R15
+     - A multiplier on a kit passive is silently dropped
+     - ``make arrays`` simulates R1, every tap, the sense resistors and cap1
+       from the extracted arrays within 1 % and counts the kit devices and
+       any m= or mult= (benches/arrays, test arrays_run_real)
+     - closed: 26 and 6 resistor devices, 102 tiles, no multiplier, R1
+       49.0994 kOhm, cap1 15.409 pF and 15.415 pF (doc/tilers.md
+       section 4)
+   * - R16
+     - The plan replaced the specified trnoise sources without saying so
+     - trnoise at tt with one step a clock and the edges half a clock off
+       the noise grid (doc/sim_budget.md section 8.4); static noise case and
+       short-form modulator run with trnoise
+     - trnoise ran without error, but its draws change between runs with a
+       fixed seed, so PWL samples stand in as a stated deviation; the
+       modulator runs are open
+   * - R17
+     - Unequal second-order distortion of the two R1 sides
+     - terminal order of the p and n units in the extracted DAC array
+       (res_dac_reversed of ``make arrays``), then thd_db of the integ bench
+       at tt
+     - terminal order checked: every unit has r0 on its _0 port and r1, the
+       terminal that the substrate term reads, on the virtual-ground side;
+       thd_db is open
+
+3. Cases of the second review
+=============================
+
+A second reading of the plan raised three cases. Each was checked with the
+shortest run that shows it, or, where the part is not built, its rule was
+written into the description of the part and the case into signoff/pending.
+The cases that held are listed below.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Case
+     - Held
+     - Run or rule
+     - State
+   * - 1. The 400-transistor cap does not meet the 8-minute modulator run
+     - yes
+     - timing calibration, ``bash benches/timing/run.sh``
+       (doc/sim_budget.md sections 1 to 7)
+     - superseded by the long-unit plan and R13
+   * - 2. Common-mode stability and start-up are measured but have no pass
+       limits
+     - yes
+     - [[goal]] bounds for cm_loop and startup at five corners
+       (doc/benches.md section 2)
+     - benches not built; rows ``unbuilt:bench:cm_loop``,
+       ``unbuilt:bench:startup`` and ``unbuilt:review:R1``
+   * - 3. Integrator benches do not carry the specified output load
+     - yes
+     - 6 pF in parallel with 200 kOhm from each output to vcm on every
+       integrator bench (doc/benches.md section 1)
+     - benches not built; rows of cm_loop, startup, integ, noise and
+       modulator_short
+
+Case 1 was run on a synthetic netlist with the planned counts of every device
+kind. With the 378 short kit segments of the first plan a run took 150 to 220
+minutes, so the plan moved to 32 long resistor devices. Section 8 of
+doc/sim_budget.md holds the timing of that plan.
