@@ -15,11 +15,34 @@ LEAF_BUILD   := $(BUILD)/leaves
 TILE_BUILD   := $(BUILD)/tilers
 SIGNOFF_CFG  := signoff/integrator.toml
 
+OTA_LEAVES   := nfet_first_unit nfet_first_dummy nfet_cross_unit nfet_cross_dummy nfet_out_unit \
+                nfet_out_dummy pfet_first_unit pfet_first_dummy pfet_cross_unit pfet_cross_dummy \
+                pfet_out_unit pfet_out_dummy
 LEAVES       := nfet_finger pfet_finger nfet_dnw_finger tap nfet_short pfet_short \
                 res_tap_segment res_sense_segment mim_tile ring_p_edge ring_p_corner ring_n_edge \
                 ring_n_corner nfet_unit nfet_unit_dummy pfet_unit pfet_unit_dummy res_tap_unit \
-                res_tap_dummy res_sense_unit res_sense_dummy mim_tile_dummy
+                res_tap_dummy res_sense_unit res_sense_dummy mim_tile_dummy $(OTA_LEAVES)
 LEAF_LIB     := $(wildcard leaves/lib/*.tcl)
+
+# OTA: core pairs, p side device a and n side device b; bias and CMFB
+OTA_INSTANCES := ota_main_n:pair:nfet_dnw_first:centroid:2 \
+                ota_main_p:pair:pfet_first:centroid:2 \
+                ota_diode_n:pair:nfet_dnw_first:interdigitated:1 \
+                ota_diode_p:pair:pfet_first:interdigitated:1 \
+                ota_cross_n:pair:nfet_dnw_cross:interdigitated:1 \
+                ota_cross_p:pair:pfet_cross:interdigitated:1 \
+                ota_second_n:pair:nfet_dnw_out:interdigitated:1 \
+                ota_second_p:pair:pfet_out:interdigitated:1 \
+                ota_ff_n:pair:nfet_dnw_out:centroid:2 \
+                ota_ff_p:pair:pfet_out:centroid:2 \
+                ota_replica:pair:pfet:interdigitated:1 \
+                ota_clamp_p:pair:nfet_dnw_first:interdigitated:1 \
+                ota_clamp_n:pair:nfet_dnw:interdigitated:1 \
+                ota_ref:mirror:nfet:1/5/2:1 \
+                ota_cmfb_tail:mirror:pfet_first:4/1:1 \
+                ota_cmfb_pair:pair:pfet_first:centroid:2 \
+                ota_cmfb_load:mirror:nfet:1/1:1 \
+                ota_c1:mim_array:2
 
 # Tiler instances: name, tiler, then the tiler's arguments before the name
 INSTANCES    := ring_p_min:guard_ring:p:1:1 \
@@ -35,18 +58,24 @@ INSTANCES    := ring_p_min:guard_ring:p:1:1 \
                 res_dac:resistor_array:dac:tap:6 \
                 res_sense:resistor_array:pair:sense:2 \
                 mim_cap1:mim_array:30 \
-                mim_small:mim_array:4
+                mim_small:mim_array:4 \
+                $(OTA_INSTANCES)
+
 INSTANCE_NAMES := $(foreach entry,$(INSTANCES),$(word 1,$(subst :, ,$(entry))))
 TILER_LIB    := $(wildcard tilers/lib/*.tcl)
 TILER_LEAVES := $(addprefix $(LEAF_BUILD)/,$(addsuffix .mag,ring_p_edge ring_p_corner ring_n_edge \
                 ring_n_corner nfet_unit nfet_unit_dummy pfet_unit pfet_unit_dummy res_tap_unit res_tap_dummy \
-                res_sense_unit res_sense_dummy mim_tile mim_tile_dummy))
+                res_sense_unit res_sense_dummy mim_tile mim_tile_dummy $(OTA_LEAVES)))
 
-.PHONY: all build leaves tilers signoff test study passives arrays $(LEAVES) $(INSTANCE_NAMES)
+BLOCK_BUILD  := $(BUILD)/blocks
+OTA_PARTS    := $(foreach entry,$(OTA_INSTANCES),$(TILE_BUILD)/$(word 1,$(subst :, ,$(entry))).spice) \
+                $(TILE_BUILD)/res_sense.spice
+
+.PHONY: all build leaves tilers blocks signoff test study passives arrays ota $(LEAVES) $(INSTANCE_NAMES)
 
 all: build signoff
 
-build: leaves tilers
+build: leaves tilers blocks
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -80,6 +109,18 @@ $(TILE_BUILD)/%.mag: tilers/$$(call tiler_of,$$*).tcl $(TILER_LIB) $(LEAF_LIB) $
 	    || { cat $(TILE_BUILD)/$*.build.log; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Block schematics: the top subcircuit with every tiler subcircuit it uses
+# ------------------------------------------------------------------------------
+blocks: $(BLOCK_BUILD)/ota.spice
+
+$(BLOCK_BUILD)/ota.spice: blocks/ota/ota.spice $(OTA_PARTS)
+	@mkdir -p $(BLOCK_BUILD)
+	{ echo "* ota.spice : written by make from blocks/ota/ota.spice and the tiler subcircuits"; \
+	  cat $(OTA_PARTS) blocks/ota/ota.spice; } >$@
+
+$(OTA_PARTS): $(TILE_BUILD)/%.spice: $(TILE_BUILD)/%.mag
+
+# ------------------------------------------------------------------------------
 # Device study
 # ------------------------------------------------------------------------------
 study:
@@ -97,6 +138,16 @@ passives: leaves
 # ------------------------------------------------------------------------------
 arrays: build
 	bash benches/arrays/run.sh $(BUILD)/arrays
+
+# ------------------------------------------------------------------------------
+# OTA on its schematic: benches at five corners, sweep, quarter-W copy, count
+# ------------------------------------------------------------------------------
+ota: build
+	signoff sim $(SIGNOFF_CFG) ota_ac --schematic
+	signoff sim $(SIGNOFF_CFG) ota_op --schematic
+	signoff sim $(SIGNOFF_CFG) ota_noise --schematic
+	bash benches/ota_sweep/run.sh $(BUILD)/ota_sweep
+	tclsh benches/ota_sweep/instances.tcl $(BLOCK_BUILD)/ota.spice ota 24 90
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

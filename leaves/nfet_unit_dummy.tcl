@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# nfet_unit_dummy.tcl : nfet_01v8 tiler finger, dummy with its gate tied
+# nfet_unit_dummy.tcl : nfet_01v8 tiler finger, dummy poly stripe
 # ------------------------------------------------------------------------------
 
 set here [file dirname [info script]]

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# pfet_unit_dummy.tcl : pfet_01v8 tiler finger, dummy with its gate tied
+# pfet_unit_dummy.tcl : pfet_01v8 tiler finger, dummy poly stripe
 # ------------------------------------------------------------------------------
 
 set here [file dirname [info script]]

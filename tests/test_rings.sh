@@ -29,9 +29,9 @@ run_case rings_clean_dnw_pair pass --says "PASS rings: pair_dnw_cc" -- rings --g
 run_case rings_clean_pfet_pair pass --says "PASS rings: pair_p_cc" -- rings --gds "$TEST_TMP/rings_gds" pair_p_cc
 run_case rings_clean_nfet_pair pass --says "PASS rings: pair_n_id" -- rings --gds "$TEST_TMP/rings_gds" pair_n_id
 run_case rings_clean_mirror pass --says "PASS rings: mirror_n_124" -- rings --gds "$TEST_TMP/rings_gds" mirror_n_124
-run_case rings_dnw_removed fail --says "12 nfet_dnw outside a closed p+ ring and deep n-well" -- \
+run_case rings_dnw_removed fail --says "8 nfet_dnw outside a closed p+ ring and deep n-well" -- \
     rings_on_patched tests/faults/dnw_removed.patch dnw_removed
-run_case rings_guard_ring_removed fail --says "12 nfet_dnw outside a closed p+ ring" -- \
+run_case rings_guard_ring_removed fail --says "8 nfet_dnw outside a closed p+ ring" -- \
     rings_on_patched tests/faults/guard_ring_removed.patch guard_ring_removed
 
 # netlists and files that must fail

@@ -2,7 +2,7 @@
 # test_tilers.sh : pair and mirror tilers, their rows and their bad inputs
 # ------------------------------------------------------------------------------
 
-# devices in the netlist, fingers and dummies
+# devices in the netlist, one for each finger
 tile_devices() {  # expected tiler out_dir leaf_dir args...
     local expected=$1 count
     shift
@@ -34,8 +34,8 @@ run_case tilers_row_one_device pass --says "s d s" -- row_kinds "a a"
 # Pair
 # ------------------------------------------------------------------------------
 
-run_case tilers_pair_id_one pass -- tile_devices 4 pair "$tiles/id1" $leaves nfet interdigitated 1 pair_t
-run_case tilers_pair_id_odd pass -- tile_devices 12 pair "$tiles/id5" $leaves pfet interdigitated 5 pair_t
+run_case tilers_pair_id_one pass -- tile_devices 2 pair "$tiles/id1" $leaves nfet interdigitated 1 pair_t
+run_case tilers_pair_id_odd pass -- tile_devices 10 pair "$tiles/id5" $leaves pfet interdigitated 5 pair_t
 run_case tilers_pair_cc_two pass --says "1 row(s): ABBA" -- tile pair "$tiles/cc2" $leaves nfet centroid 2 pair_t
 run_case tilers_pair_cc_six pass --says "2 row(s): ABBAAB / BAABBA" -- tile pair "$tiles/cc6" $leaves nfet_dnw centroid 6 pair_t
 run_case tilers_pair_cc_odd fail --says "needs an even finger count" -- tile_refused pair "$tiles/cc3" $leaves nfet centroid 3 pair_t
@@ -110,7 +110,7 @@ run_case tilers_mirror_124_1 pass --says "interleaved: d0 d2 d2 d1 d1 d2 d2" -- 
 run_case tilers_mirror_124_1_centroid fail --says "differ by 4760.000 nm" -- mirror_centroid "$tiles/m124s" "d0 d1 d2"
 
 # devices and bad input
-run_case tilers_mirror_devices pass -- tile_devices 16 mirror "$tiles/m124d" $leaves pfet 1:2:4 2 mirror_t
+run_case tilers_mirror_devices pass -- tile_devices 14 mirror "$tiles/m124d" $leaves pfet 1:2:4 2 mirror_t
 run_case tilers_mirror_ratio_zero fail --says "must be at least 1" -- tile_refused mirror "$tiles/rzero" $leaves nfet 1:0:4 2 mirror_t
 run_case tilers_mirror_ratio_text fail --says "not a whole number" -- tile_refused mirror "$tiles/rtext" $leaves nfet 1:x 2 mirror_t
 run_case tilers_mirror_ratio_empty fail --says "not a whole number" -- tile_refused mirror "$tiles/rempty" $leaves nfet 1:1: 2 mirror_t

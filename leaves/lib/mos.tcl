@@ -12,6 +12,8 @@ set rule(pc_encl)    0.08
 set rule(li_encl)    0.08
 set rule(m1_encl)    0.03
 set rule(m1_end)     0.06
+set rule(poly_diff)  0.075
+set rule(poly_w)     0.15
 
 # Finger geometry, um
 set finger(sd)       0.36
@@ -281,8 +283,9 @@ proc mos_short_subckt {dir cell model w l} {
 # Finger for the tilers: one gate between two contact columns, with no tap.
 # The origin is the centre of the left column and the right column sits one
 # pitch (sd + l) further, where the next finger's left column lands, so that
-# abutted fingers share their diffusion and contacts. A dummy has its gate
-# contact below the diffusion, tied by li to both of its columns.
+# abutted fingers share their diffusion and contacts. A dummy is a poly stripe
+# on field in the same pitch, kept the poly-to-diffusion spacing from the
+# diffusion of the finger on either side, so that it forms no transistor.
 proc unit_pitch {l} {
     global finger
     return [expr {$finger(sd) + $l}]
@@ -300,21 +303,21 @@ proc mos_unit {kind w l dummy} {
     set x2 [expr {$x1 + $l}]
     set gx [expr {($x1 + $x2) / 2.0}]
 
+    if {$dummy} {
+        set px1 [expr {$x1 + $rule(poly_diff)}]
+        set px2 [expr {$x2 - $rule(poly_diff)}]
+        if {$px2 - $px1 < $rule(poly_w)} {
+            error "a dummy stripe at l = $l um is narrower than $rule(poly_w) um"
+        }
+        rect poly $px1 [expr {-$rule(poly_end)}] $px2 [expr {$w + $rule(poly_end)}]
+        return [dict create pitch $pitch bottom [expr {-$rule(poly_end)}] top [expr {$w + $rule(poly_end)}]]
+    }
+
     # diffusion, gate and the two columns
     rect $diff [expr {-$sd / 2.0}] 0 [expr {$pitch + $sd / 2.0}] $w
     rect $gate $x1 0 $x2 $w
     foreach cx [list 0 $pitch] {
         contact_column $dc $cx $rule(diff_ct) [expr {$w - $rule(diff_ct)}]
-    }
-
-    if {$dummy} {
-        # gate tied to both columns below the diffusion
-        set pcy [expr {-$rule(pc_diff) - $rule(licon)}]
-        rect poly $x1 [expr {$pcy - $rule(pc_encl)}] $x2 0
-        rect poly $x1 $w $x2 [expr {$w + $rule(poly_end)}]
-        poly_contact $gx $pcy
-        rect li [expr {-$half}] [expr {$pcy - $rule(li_encl)}] [expr {$pitch + $half}] 0
-        return [dict create pitch $pitch bottom [expr {$pcy - $rule(pc_encl)}] top $w]
     }
 
     # gate contact pad above the diffusion

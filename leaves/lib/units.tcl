@@ -10,3 +10,17 @@ set unit(finger_ua)  0.5
 set unit(nshort_w)   2.0
 set unit(pshort_w)   20.0
 set unit(short_l)    0.15
+
+# OTA fingers: first stage, cross-coupled load and output stage
+set unit(first_n_w)  24.0
+set unit(first_n_l)  2.0
+set unit(cross_n_w)  23.0
+set unit(cross_n_l)  2.0
+set unit(out_n_w)    60.0
+set unit(out_n_l)    1.0
+set unit(first_p_w)  80.0
+set unit(first_p_l)  0.5
+set unit(cross_p_w)  76.665
+set unit(cross_p_l)  0.5
+set unit(out_p_w)    240.0
+set unit(out_p_l)    0.5

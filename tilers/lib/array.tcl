@@ -28,6 +28,12 @@ set leaf_kinds {
     nfet     {unit nfet_unit dummy nfet_unit_dummy model sky130_fd_pr__nfet_01v8 size nfet ring p dnw 0 bulk vss}
     pfet     {unit pfet_unit dummy pfet_unit_dummy model sky130_fd_pr__pfet_01v8 size pfet ring n dnw 0 bulk b}
     nfet_dnw {unit nfet_unit dummy nfet_unit_dummy model sky130_fd_pr__nfet_01v8 size nfet ring p dnw 1 bulk b}
+    nfet_dnw_first {unit nfet_first_unit dummy nfet_first_dummy model sky130_fd_pr__nfet_01v8 size first_n ring p dnw 1 bulk b}
+    nfet_dnw_cross {unit nfet_cross_unit dummy nfet_cross_dummy model sky130_fd_pr__nfet_01v8 size cross_n ring p dnw 1 bulk b}
+    nfet_dnw_out   {unit nfet_out_unit dummy nfet_out_dummy model sky130_fd_pr__nfet_01v8 size out_n ring p dnw 1 bulk b}
+    pfet_first     {unit pfet_first_unit dummy pfet_first_dummy model sky130_fd_pr__pfet_01v8 size first_p ring n dnw 0 bulk b}
+    pfet_cross     {unit pfet_cross_unit dummy pfet_cross_dummy model sky130_fd_pr__pfet_01v8 size cross_p ring n dnw 0 bulk b}
+    pfet_out       {unit pfet_out_unit dummy pfet_out_dummy model sky130_fd_pr__pfet_01v8 size out_p ring n dnw 0 bulk b}
 }
 
 proc leaf_kind {leaf} {
@@ -249,7 +255,7 @@ proc build_array {spec} {
     save $mag
     drop_use_paths $mag
     set port_names [concat [lmap {net box} $labels {set net}] [lmap {net box} $ports {set net}]]
-    write_array_spice $spec $kind $port_names $row_columns $w $l
+    write_array_spice $spec $kind $port_names $w $l
     return [dict create pitch $pitch fingers $fingers_total rows [llength $rows]]
 }
 
@@ -329,9 +335,9 @@ proc rings_around {kind content} {
 # Subcircuit
 # ------------------------------------------------------------------------------
 
-# One line for each finger, so that no multiplier is needed; the dummies have
-# gate, drain and source on the net of their shared column.
-proc write_array_spice {spec kind ports row_columns w l} {
+# One line for each finger, so that no multiplier is needed. The end dummies
+# are poly stripes on field and form no device.
+proc write_array_spice {spec kind ports w l} {
     set name [dict get $spec name]
     set model [dict get $kind model]
     set bulk [dict get $kind bulk]
@@ -342,18 +348,12 @@ proc write_array_spice {spec kind ports row_columns w l} {
     set text "* $name.spice : written by [dict get $spec generator], do not edit\n"
     append text ".subckt $name [join $ports]\n"
     set count [dict create]
-    set dummies 0
-    foreach row [dict get $spec rows] columns $row_columns {
-        lassign $columns kinds nets
+    foreach row [dict get $spec rows] {
         foreach device $row {
             dict incr count $device
             set d [dict get $drain $device]
             set g [dict get $gate $device]
             append text "x${device}_[dict get $count $device] $d $g $source $bulk $model $size\n"
-        }
-        foreach net [list [lindex $nets 0] [lindex $nets end]] {
-            incr dummies
-            append text "xdummy_$dummies $net $net $net $bulk $model $size\n"
         }
     }
     append text ".ends $name\n"

@@ -1,0 +1,10 @@
+# ------------------------------------------------------------------------------
+# nfet_cross_unit.tcl : nfet_01v8 cross-coupled load tiler finger
+# ------------------------------------------------------------------------------
+
+set here [file dirname [info script]]
+source [file join $here lib draw.tcl]
+source [file join $here lib mos.tcl]
+source [units_file $here]
+
+unit_leaf nfet_cross_unit n $unit(cross_n_w) $unit(cross_n_l) 0 [leaf_dir $here]

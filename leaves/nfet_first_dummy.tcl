@@ -1,0 +1,10 @@
+# ------------------------------------------------------------------------------
+# nfet_first_dummy.tcl : nfet_01v8 first-stage finger, dummy poly stripe
+# ------------------------------------------------------------------------------
+
+set here [file dirname [info script]]
+source [file join $here lib draw.tcl]
+source [file join $here lib mos.tcl]
+source [units_file $here]
+
+unit_leaf nfet_first_dummy n $unit(first_n_w) $unit(first_n_l) 1 [leaf_dir $here]

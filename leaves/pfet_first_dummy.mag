@@ -1,0 +1,11 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1797973198
+<< checkpaint >>
+rect -1260 -1260 1261 1261
+<< poly >>
+rect 51 -26 121 16026
+<< properties >>
+string generator leaves/pfet_first_dummy.tcl
+<< end >>

@@ -41,8 +41,8 @@ configuration.
 | Case | Result |
 |---|---|
 | pair_dnw_cc, pair_p_cc, pair_n_id, mirror_n_124 | pass, every device in place |
-| pair_dnw_cc from the copy with the deep n-well removed | fails, 12 nfet_dnw outside a closed p+ ring and deep n-well |
-| pair_dnw_cc from the copy with the guard ring removed | fails, 12 nfet_dnw outside a closed p+ ring and deep n-well |
+| pair_dnw_cc from the copy with the deep n-well removed | fails, 8 nfet_dnw outside a closed p+ ring and deep n-well |
+| pair_dnw_cc from the copy with the guard ring removed | fails, 8 nfet_dnw outside a closed p+ ring and deep n-well |
 | netlist with one more nfet or one pfet than the layout | fails, fewer gates than listed |
 | netlist with the bulk on vss | fails, 12 nfet outside a closed p+ ring, outside deep n-well |
 | missing or unreadable GDS or netlist, no subcircuit, no transistor | fails |

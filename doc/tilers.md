@@ -46,9 +46,11 @@ with Magic instead and checks its one port and that no device is found.
 
 The pair tiler tilers/pair.tcl and the mirror tiler tilers/mirror.tcl place the
 tiler fingers nfet_unit and pfet_unit (one gate between two contact columns,
-at the unit size of doc/devices.md section 7) in rows, with a dummy finger
-(nfet_unit_dummy, pfet_unit_dummy, gate tied to both columns) at each end of
-every row. Neighbouring fingers share a contact column, so where the device
+at the unit size of doc/devices.md section 7) and the OTA fingers of doc/ota.md
+in rows, with a dummy poly stripe (nfet_unit_dummy, pfet_unit_dummy) at each
+end of every row. The stripe lies on field, 0.075 um from the diffusion of the
+finger beside it, so it keeps the poly pitch of the row without forming a
+transistor, and it is left floating. Neighbouring fingers share a contact column, so where the device
 changes the column is the common source, and the columns alternate between
 source and drain along a row. A run of one device between two others must
 therefore hold an even number of fingers, which the tilers check. A finger is
@@ -61,7 +63,9 @@ right end. The rows sit inside a guard ring that is the bulk port: a p+ ring
 for nfet, an n+ ring with an n-well over the whole array for pfet, and for
 nfet_dnw a p+ ring on the isolated p-well inside deep n-well, closed by an n+
 ring (port nw) on an n-well band over the edge of the deep n-well. The
-subcircuit has one line for each finger and each dummy, with no multiplier.
+subcircuit has one line for each finger, with no multiplier. A dummy transistor
+at each row end would cost as much simulation time as a finger, and the
+transistor cap of doc/sim_budget.md section 8.5 leaves no room for it.
 
 The arguments are listed below. Both tilers also take the cell name, the
 output folder and the leaf folder, and are run through tilers/lib/run.tcl as
@@ -69,12 +73,28 @@ the guard-ring tiler is.
 
 | Tiler | Arguments | Ports |
 |---|---|---|
-| pair | leaf (nfet, pfet, nfet_dnw), pattern (interdigitated, centroid), fingers of each device | s, da, db, ga, gb, bulk |
+| pair | leaf kind, pattern (interdigitated, centroid), fingers of each device | s, da, db, ga, gb, bulk |
 | mirror | leaf, ratios such as 1:2:4, fingers per ratio step | s, d0 (reference) to dk, g, bulk |
 
-The bulk port is vss for an nfet array, whose ring taps the substrate, and b
-for a pfet array and for an nfet array in deep n-well, which also has the port
-nw.
+The leaf kinds are listed below. The bulk port is vss for an nfet array, whose
+ring taps the substrate, and b for a pfet array and for an nfet array in deep
+n-well, which also has the port nw.
+
+| Kind | Finger leaf | W | L | Bulk |
+|---|---|---|---|---|
+| nfet | nfet_unit | 10 um | 1 um | substrate, port vss |
+| pfet | pfet_unit | 40 um | 0.5 um | n-well, port b |
+| nfet_dnw | nfet_unit | 10 um | 1 um | p-well in deep n-well, ports b and nw |
+| nfet_dnw_first | nfet_first_unit | 24 um | 2 um | p-well in deep n-well, ports b and nw |
+| nfet_dnw_cross | nfet_cross_unit | 23 um | 2 um | p-well in deep n-well, ports b and nw |
+| nfet_dnw_out | nfet_out_unit | 60 um | 1 um | p-well in deep n-well, ports b and nw |
+| pfet_first | pfet_first_unit | 80 um | 0.5 um | n-well, port b |
+| pfet_cross | pfet_cross_unit | 76.665 um | 0.5 um | n-well, port b |
+| pfet_out | pfet_out_unit | 240 um | 0.5 um | n-well, port b |
+
+Each finger leaf has a dummy leaf of the same name ending in _dummy (the unit
+fingers nfet_unit_dummy and pfet_unit_dummy). The sizes are set in
+leaves/lib/units.tcl.
 
 The finger orders of the pair are listed below.
 
@@ -112,9 +132,9 @@ chosen. The notes are listed below.
 | interleaved | no common-centroid row exists (exhaustive search) | 1:2:4, 1 finger per step |
 | interleaved | no symmetric row exists, and rows of more than 24 fingers are not searched | 1:2:2, 5 fingers per step |
 
-Where one device takes the ends, the two end dummies sit on its drain net
-instead of the source, so that its drain carries two extra dummy gates and
-their junctions. In the 1:1 instances this is the reference d0.
+Where one device takes the ends, its single end fingers sit next to the
+dummy stripes, with a drain column at the row end. In the 1:1 instances this
+is the reference d0.
 
 The rows of the test cases of tests/test_tilers.sh and the centroid test of
 each are listed below, from `bash tests/run.sh tilers` at commit 8ca0a89. An
@@ -152,14 +172,17 @@ The instances of the sign-off configuration are listed below. Each passes drc,
 lvs with sizes and pex, and the centroid test passes on every common-centroid
 instance.
 
-| Cell | Tiler | Content | Devices with dummies |
+| Cell | Tiler | Content | Devices |
 |---|---|---|---|
-| pair_n_id | pair | nfet, interdigitated, 3 fingers each | 8 |
-| pair_p_cc | pair | pfet, common-centroid, 4 fingers each | 12 |
-| pair_dnw_cc | pair | nfet in deep n-well, common-centroid, 4 fingers each | 12 |
-| mirror_n_124 | mirror | nfet, 1:2:4 with 2 fingers per step, common-centroid | 16 |
-| mirror_n_11 | mirror | nfet, 1:1 with 2 fingers per step, common-centroid | 6 |
-| mirror_p_11 | mirror | pfet, 1:1 with 2 fingers per step, common-centroid | 6 |
+| pair_n_id | pair | nfet, interdigitated, 3 fingers each | 6 |
+| pair_p_cc | pair | pfet, common-centroid, 4 fingers each | 8 |
+| pair_dnw_cc | pair | nfet in deep n-well, common-centroid, 4 fingers each | 8 |
+| mirror_n_124 | mirror | nfet, 1:2:4 with 2 fingers per step, common-centroid | 14 |
+| mirror_n_11 | mirror | nfet, 1:1 with 2 fingers per step, common-centroid | 4 |
+| mirror_p_11 | mirror | pfet, 1:1 with 2 fingers per step, common-centroid | 4 |
+
+The OTA fingers and the OTA instances are described in the OTA datasheet
+(doc/ota.md).
 
 ## 3. Centroid test
 
