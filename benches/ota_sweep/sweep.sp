@@ -38,6 +38,16 @@ let ff_ua = 1e6 * (@m.xdut.xff_n.xa_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xff
 let gmff_us = 1e6 * (@m.xdut.xff_n.xa_1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xff_n.xa_2.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xff_p.xa_1.msky130_fd_pr__pfet_01v8[gm] + @m.xdut.xff_p.xa_2.msky130_fd_pr__pfet_01v8[gm])
 let gbw_hand_mhz = 1.1 * gmff_us * 1e-6 / (2 * pi * 7p) / 1e6
 let vbn_v = v(xdut.vbn)
+let main_ua = 1e6 * (@m.xdut.xmain_n.xa_1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmain_n.xa_2.msky130_fd_pr__nfet_01v8[id])
+let diode_ua = 1e6 * @m.xdut.xdiode_n.xa_1.msky130_fd_pr__nfet_01v8[id]
+let cross_ua = 1e6 * @m.xdut.xcross_n.xa_1.msky130_fd_pr__nfet_01v8[id]
+let second_ua = 1e6 * @m.xdut.xsecond_n.xa_1.msky130_fd_pr__nfet_01v8[id]
+let replica_ua = 1e6 * (@m.xdut.xreplica.xa_1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xreplica.xb_1.msky130_fd_pr__pfet_01v8[id])
+echo "figure: main_ua = $&main_ua"
+echo "figure: diode_ua = $&diode_ua"
+echo "figure: cross_ua = $&cross_ua"
+echo "figure: second_ua = $&second_ua"
+echo "figure: replica_ua = $&replica_ua"
 echo "figure: ff_ua = $&ff_ua"
 echo "figure: gmff_us = $&gmff_us"
 echo "figure: gbw_hand_mhz = $&gbw_hand_mhz"
