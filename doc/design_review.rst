@@ -21,12 +21,16 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - Common-mode loop through cap1 is positive feedback
      - cm_loop bench (loop gain through cap1 with a Tian probe, 50 mV kick)
        and startup bench, five corners, schematic then extracted
-     - not yet built
+     - OTA alone: gmcm / gmff is -0.51 at five corners on the schematic
+       (ota_op, doc/ota.md section 5); cm_loop and startup not yet built
    * - R2
      - Feedforward current too low for GBW and phase margin
      - ota_ac on the schematic with the feedforward current swept from 2 uA
        to 6 uA per side, gbw_mhz against 1.1 gmff / CL
-     - not yet built
+     - closed on the schematic (benches/ota_sweep/run.sh, doc/ota.md
+       section 7): below about 3.5 uA the margin falls under 60 deg; from
+       4 uA to 6 uA the unity-gain frequency lies within 11 % of the hand
+       figure
    * - R3
      - Modulator run on the extracted integrator cannot finish within CI
      - timing calibration of a synthetic netlist (doc/sim_budget.md), then a
@@ -48,12 +52,16 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - OTA noise allowance costs more area than the limit
      - noise bench on the extracted integrator at every corner, 20 Hz to
        20 kHz and 1.46 kHz to 20 kHz
-     - device study gives the flicker density per um2; bench not yet built
+     - OTA schematic: 7.06 to 7.14 uVrms per side at five corners against
+       8.4 uVrms (ota_noise, doc/ota.md section 6); integrator bench not yet
+       built
    * - R7
      - Quarter-W input-pair fault does not fail the GBW row
      - the two quarter-W [[fault]] entries at tt, patched and unpatched
        gain_db and gbw_mhz side by side
-     - not yet built
+     - on the schematic at tt the copy gives 42.46 dB and 1.941 MHz against
+       52.22 dB and 6.840 MHz, failing both rows (doc/ota.md section 8); the
+       [[fault]] entries come with the OTA layout
    * - R8
      - Halved cap1 can be absorbed by the one-bit quantiser
      - c1 sweep of the loop script from 0.5 to 2.5 with the swing limit;
@@ -70,7 +78,8 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - Replica current ratio moves with temperature
      - bias bench printing the OTA-to-reference current ratio at the five
        corners and the crossings
-     - not yet built
+     - five corners on the schematic: 144 to 157 times the reference
+       (ota_op, doc/ota.md section 3); crossings not yet run
    * - R11
      - Forward-only body bias cannot hold the temperature crossings
      - crossing report with ota_ac and a 256-clock modulator run at the
@@ -109,7 +118,9 @@ signoff/pending until that test has run in full.
      - Dummy fingers would break the transistor cap
      - transistor-instance count of the extracted OTA and integrator,
        printed with their datasheets, against the cap
-     - not yet built
+     - OTA schematic: 53 transistors, 77 with the DAC drivers, against the
+       cap of 90 (doc/ota.md section 2); the end dummies are poly stripes;
+       extracted counts not yet printed
    * - R15
      - A multiplier on a kit passive is silently dropped
      - ``make arrays`` simulates R1, every tap, the sense resistors and cap1
