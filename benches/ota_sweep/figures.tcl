@@ -5,10 +5,8 @@
 # Usage: tclsh figures.tcl LOG BENCH CORNER NAME ...
 # Prints the values of the named figures, space separated, or fails.
 
-proc fail {message} {
-    puts stderr "figures.tcl: $message"
-    exit 1
-}
+source [file join [file dirname [info script]] .. passives passives.tcl]
+interp alias {} fail {} passives::fail
 
 if {[llength $argv] < 4} {
     fail "usage: tclsh figures.tcl LOG BENCH CORNER NAME ..."

@@ -6,10 +6,8 @@
 # Prints the transistors, kit resistors and MiM tiles under TOP. With EXTRA
 # and CAP it fails when the transistors plus EXTRA exceed CAP.
 
-proc fail {message} {
-    puts stderr "instances.tcl: $message"
-    exit 1
-}
+source [file join [file dirname [info script]] .. passives passives.tcl]
+interp alias {} fail {} passives::fail
 
 if {[llength $argv] != 2 && [llength $argv] != 4} {
     fail "usage: tclsh instances.tcl NETLIST TOP \[EXTRA CAP\]"

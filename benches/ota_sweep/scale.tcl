@@ -5,10 +5,8 @@
 # Usage: tclsh scale.tcl IN OUT FACTOR SUBCKT ...
 # Scales w= of the devices a and b (not the dummies) of each named pair.
 
-proc fail {message} {
-    puts stderr "scale.tcl: $message"
-    exit 1
-}
+source [file join [file dirname [info script]] .. passives passives.tcl]
+interp alias {} fail {} passives::fail
 
 if {[llength $argv] < 4} {
     fail "usage: tclsh scale.tcl IN OUT FACTOR SUBCKT ..."
