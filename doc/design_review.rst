@@ -42,7 +42,11 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - sizing check of the device study (doc/devices.md sections 6 and 7),
        then modulator.current_ua at five corners with vbn and vbp flagged at
        a clamp
-     - sizing check passes in the tests; benches not yet built
+     - sizing check passes in the tests; OTA schematic at five corners:
+       28.9 uA to 31.4 uA with both wells inside 0.05 V to 0.35 V of forward
+       bias (ota_op, doc/ota.md section 3), 42.4 uA with the reference and
+       the DAC share of 10.8 uA at low resistors by hand; modulator bench
+       not yet built
    * - R5
      - Short-form SNDR does not see flicker noise below about 1.5 kHz
      - static noise case at tt, white source against .noise within 0.5 dB;

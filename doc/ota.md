@@ -103,7 +103,11 @@ commit 0f5b54b, 27 C and 1.2 V.
 | ff_rchigh | 0.189 V | 1.011 V | 0.189 V | 0.189 V | -2.34 mV | 31.44 uA | 157.2 |
 
 Both wells stay inside the window of 0.05 V to 0.35 V of forward bias at every
-corner, and the current moves by 8 % between ss and ff at 27 C. The replica
+corner, and the current moves by 8 % between ss and ff at 27 C. With the
+200 nA reference and the DAC share of 6 x 0.45 V over the tap, 9.17 uA at tt
+and 10.78 uA with low resistors (250.4 kOhm, doc/devices.md section 8), the
+first integrator draws 39.7 uA at tt and 42.4 uA at ff with low resistors, by
+hand, against the limit of 50 uA and the design target of 42 uA (finding R4). The replica
 drain sits on vbp, 0.2 V to 0.3 V from the source, while the OTA PMOS drains sit
 near 0.45 V, so the OTA runs about 7 % above the replica's share. The ratio at
 the temperature crossings (finding R10) is not yet run.
