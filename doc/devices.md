@@ -396,7 +396,10 @@ the window, and it needs about 0.23 V (nfet) and 0.21 V (pfet) of forward bias a
 tt. The OTA then holds 116 transistors, dummies counted, against a share of 120 in
 the transistor cap of the integrator, which is set in the simulation budget
 (doc/sim_budget.md). The count is checked by
-`tclsh benches/devices/sizing.tcl build/study --cap 120` in the tests.
+`tclsh benches/devices/sizing.tcl build/study --cap 120` in the tests. The OTA as
+designed uses wider fingers instead, with one to two fingers for each device
+and no dummy transistor, 53 transistors in all against the later cap of 90 for
+the whole integrator (doc/ota.md section 2, doc/sim_budget.md section 8.5).
 
 Two figures of the plan move with these devices. The inverter gm/Id at the tt
 bias is 22.9 + 18.3 = 41.2 /V and not 46 /V, so 5.5 uA per feedforward inverter
