@@ -38,10 +38,10 @@ OTA_INSTANCES := ota_main_n:pair:nfet_dnw_first:centroid:2 \
                 ota_replica:pair:pfet:interdigitated:1 \
                 ota_clamp_p:pair:nfet_dnw_first:interdigitated:1 \
                 ota_clamp_n:pair:nfet_dnw:interdigitated:1 \
-                ota_ref:mirror:nfet:1/5/2:1 \
+                ota_ref:mirror:nfet_dnw:1/5/2:1 \
                 ota_cmfb_tail:mirror:pfet_first:4/1:1 \
                 ota_cmfb_pair:pair:pfet_first:centroid:2 \
-                ota_cmfb_load:mirror:nfet:1/1:1 \
+                ota_cmfb_load:mirror:nfet_dnw:1/1:1 \
                 ota_c1:mim_array:2
 
 # Tiler instances: name, tiler, then the tiler's arguments before the name
@@ -111,7 +111,7 @@ $(TILE_BUILD)/%.mag: tilers/$$(call tiler_of,$$*).tcl $(TILER_LIB) $(LEAF_LIB) $
 # ------------------------------------------------------------------------------
 # Block schematics: the top subcircuit with every tiler subcircuit it uses
 # ------------------------------------------------------------------------------
-blocks: $(BLOCK_BUILD)/ota.spice
+blocks: $(BLOCK_BUILD)/ota.spice $(BLOCK_BUILD)/ota.mag
 
 $(BLOCK_BUILD)/ota.spice: blocks/ota/ota.spice $(OTA_PARTS)
 	@mkdir -p $(BLOCK_BUILD)
@@ -119,6 +119,14 @@ $(BLOCK_BUILD)/ota.spice: blocks/ota/ota.spice $(OTA_PARTS)
 	  cat $(OTA_PARTS) blocks/ota/ota.spice; } >$@
 
 $(OTA_PARTS): $(TILE_BUILD)/%.spice: $(TILE_BUILD)/%.mag
+
+# OTA layout: the tiler instances of the schematic, placed and routed
+$(BLOCK_BUILD)/ota.mag: blocks/ota/ota.tcl blocks/ota/ota.spice $(OTA_PARTS) $(LEAF_LIB) $(TILER_LIB)
+	@mkdir -p $(BLOCK_BUILD)
+	OTA_SCHEMATIC=blocks/ota/ota.spice TILE_DIR=$(TILE_BUILD) LEAF_DIR=$(LEAF_BUILD) BLOCK_DIR=$(BLOCK_BUILD) \
+	    $(MAGIC) blocks/ota/ota.tcl </dev/null >$(BLOCK_BUILD)/ota.build.log 2>&1 \
+	    || { cat $(BLOCK_BUILD)/ota.build.log; exit 1; }
+	@grep '^ota:' $(BLOCK_BUILD)/ota.build.log
 
 # ------------------------------------------------------------------------------
 # Device study

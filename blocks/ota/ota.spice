@@ -28,9 +28,10 @@ xff_n     vss outp outn inp  inn  vbn vdd ota_ff_n
 xff_p     vdd outp outn inp  inn  vbp     ota_ff_p
 
 * ------------------------------------------------------------------------------
-* Reference mirror: iref diode, replica sink (5x), CMFB tail bias (2x)
+* Reference mirror: iref diode, replica sink (5x), CMFB tail bias (2x); the
+* NMOS of the bias and CMFB sit in deep n-well with their p-well on vss
 * ------------------------------------------------------------------------------
-xref      vss iref vbp  pbias iref vss    ota_ref
+xref      vss iref vbp  pbias iref vss vdd ota_ref
 
 * ------------------------------------------------------------------------------
 * Replica loop on vbp
@@ -48,7 +49,7 @@ xclamp_p  vbp vdd  vdd  vdd  vdd  vdd vdd ota_clamp_p
 xsense    outp sense outn sense vss       res_sense
 xtail     vdd pbias tail pbias vdd        ota_cmfb_tail
 xcmfb     tail cmd vbn  sense vcm  vdd    ota_cmfb_pair
-xload     vss cmd  vbn  cmd  vss          ota_cmfb_load
+xload     vss cmd  vbn  cmd  vss  vdd     ota_cmfb_load
 
 * vbn clamp: NMOS diode in the vbn p-well; device b is held off
 xclamp_n  vss vbn  vbn  vbn  vss  vbn vdd ota_clamp_n
