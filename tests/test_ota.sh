@@ -79,3 +79,40 @@ ota_quarter() {
     awk '$1 == "quarter_w" && $2 < 45 && $3 < 4 { found = 1 } END { exit !found }' "$ota_tmp/sweep/quarter.txt"
 }
 run_case ota_sweep_quarter_w pass --says "quarter_w" -- ota_quarter
+
+# ------------------------------------------------------------------------------
+# Layout generator and the layout
+# ------------------------------------------------------------------------------
+
+ota_layout() {  # schematic out_dir
+    rm -rf "$2"
+    OTA_SCHEMATIC=$1 TILE_DIR=build/tilers LEAF_DIR=build/leaves BLOCK_DIR=$2 magic_batch blocks/ota/ota.tcl
+}
+
+ota_layout_cases=tests/cases/ota_layout
+run_case ota_layout_good pass --says "19 instances" -- ota_layout blocks/ota/ota.spice "$ota_tmp/layout_good"
+run_case ota_layout_extra_instance fail --says "xextra of the schematic has no place" -- \
+    ota_layout $ota_layout_cases/extra_instance.spice "$ota_tmp/layout_extra"
+run_case ota_layout_missing_c1 fail --says "floorplan instance xc1 is not in the schematic" -- \
+    ota_layout $ota_layout_cases/missing_c1.spice "$ota_tmp/layout_missing_c1"
+run_case ota_layout_short_ref fail --says "ota_ref has 7 ports, the schematic gives 6 nets" -- \
+    ota_layout $ota_layout_cases/short_ref.spice "$ota_tmp/layout_short_ref"
+run_case ota_layout_device_in_top fail --says "which is no subcircuit instance" -- \
+    ota_layout $ota_layout_cases/device_in_top.spice "$ota_tmp/layout_device"
+run_case ota_layout_no_top fail --says "no subcircuit ota in" -- \
+    ota_layout $ota_layout_cases/no_top.spice "$ota_tmp/layout_no_top"
+run_case ota_layout_no_file fail --says "cannot read" -- \
+    ota_layout $ota_layout_cases/none.spice "$ota_tmp/layout_no_file"
+run_case ota_layout_no_schematic_set fail --says "OTA_SCHEMATIC is not set" -- \
+    ota_layout "" "$ota_tmp/layout_unset"
+
+# the input pairs share one centroid over the whole block
+run_case ota_layout_centroid_inputs pass --says "PASS centroid: ota" -- \
+    centroid ota build/blocks:build/tilers:build/leaves "inp inn" "$ota_tmp/centroid"
+
+# extracted transistor count against the cap, with the 24 DAC drivers
+ota_count_extracted() {
+    signoff extract signoff/integrator.toml ota || return 2
+    $ota_count build/extracted/ota.spice ota 24 90
+}
+run_case ota_count_extracted pass --says "77 transistors within the cap of 90" -- ota_count_extracted
