@@ -1,23 +1,26 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# rings.sh : guard-ring and deep n-well rule on tiler instances
+# rings.sh : guard-ring and deep n-well rule on tilers and blocks
 # ------------------------------------------------------------------------------
-# usage: checks/rings.sh [--dir LAYOUT_DIR] [--gds GDS_DIR] CELL ...
-# Each cell's .mag and tiler netlist are read from LAYOUT_DIR (build/tilers);
-# Magic writes its GDS into GDS_DIR (build/gds) and checks/rings.lydrc judges it.
+# usage: checks/rings.sh [--dir LAYOUT_DIR] [--gds GDS_DIR] [--netlist FILE] CELL ...
+# Each cell's .mag and netlist are read from LAYOUT_DIR (build/tilers), or the
+# netlist from FILE for every cell given; Magic writes the GDS into GDS_DIR
+# (build/gds) and checks/rings.lydrc judges it.
 set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 layouts=$root/build/tilers
 gds_dir=$root/build/gds
+netlist_file=""
 while [ $# -gt 0 ]; do
     case $1 in
         --dir) layouts=${2:-}; shift 2 ;;
         --gds) gds_dir=${2:-}; shift 2 ;;
+        --netlist) netlist_file=${2:-}; shift 2 ;;
         *) break ;;
     esac
 done
-[ $# -gt 0 ] || { echo "usage: checks/rings.sh [--dir LAYOUT_DIR] [--gds GDS_DIR] CELL ..." >&2; exit 2; }
+[ $# -gt 0 ] || { echo "usage: checks/rings.sh [--dir LAYOUT_DIR] [--gds GDS_DIR] [--netlist FILE] CELL ..." >&2; exit 2; }
 for tool in magic klayout; do
     command -v "$tool" >/dev/null || { echo "FAIL rings: $tool not found" >&2; exit 1; }
 done
@@ -26,7 +29,7 @@ mkdir -p "$gds_dir" || exit 1
 failed=0
 for cell in "$@"; do
     mag=$layouts/$cell.mag
-    netlist=$layouts/$cell.spice
+    netlist=${netlist_file:-$layouts/$cell.spice}
     gds=$gds_dir/$cell.gds
     rm -f "$gds"
     if [ ! -f "$mag" ]; then
@@ -35,8 +38,8 @@ for cell in "$@"; do
         continue
     fi
 
-    # GDS as Magic writes it, leaves found on the search path
-    CELL=$cell CELL_PATH="$layouts:$root/build/leaves" OUT=$gds \
+    # GDS as Magic writes it, subcells found on the search path
+    CELL=$cell CELL_PATH="$layouts:$root/build/leaves:$root/build/tilers" OUT=$gds \
         magic -dnull -noconsole -rcfile "$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc" \
         "$root/checks/lib/write_gds.tcl" </dev/null >"$gds_dir/$cell.gds.out" 2>&1
     if [ ! -s "$gds" ]; then

@@ -42,8 +42,10 @@ run_case rings_extra_device fail --says "fewer than the 13 listed" -- \
     netlist_case tests/cases/rings/pair_dnw_cc_extra.spice "$TEST_TMP/rings_gds/pair_dnw_cc.gds" pair_dnw_cc
 run_case rings_extra_pfet fail --says "pfet gates, fewer than the 1 listed" -- \
     netlist_case tests/cases/rings/pair_dnw_cc_pfet.spice "$TEST_TMP/rings_gds/pair_dnw_cc.gds" pair_dnw_cc
-run_case rings_substrate_nfet_in_dnw fail --says "12 nfet outside a closed p+ ring, outside deep n-well" -- \
-    netlist_case tests/cases/rings/pair_dnw_cc_vss.spice "$TEST_TMP/rings_gds/pair_dnw_cc.gds" pair_dnw_cc
+run_case rings_substrate_nfet_no_ring fail --says "8 nfet outside a closed p+ ring" -- \
+    netlist_case tests/cases/rings/pair_dnw_cc_vss.spice "$TEST_TMP/rings_guard_ring_removed/gds/pair_dnw_cc.gds" pair_dnw_cc
+run_case rings_shared_dnw_gates fail --says "1 nfet outside a closed p+ ring" -- \
+    netlist_case tests/cases/rings/pair_dnw_cc_mixed.spice "$TEST_TMP/rings_gds/pair_dnw_cc.gds" pair_dnw_cc
 run_case rings_no_subcircuit fail --says "no subcircuit pair_dnw_cc" -- \
     netlist_case tests/cases/rings/other_cell.spice "$TEST_TMP/rings_gds/pair_dnw_cc.gds" pair_dnw_cc
 run_case rings_no_transistor fail --says "lists no transistor" -- \
@@ -55,3 +57,23 @@ run_case rings_unreadable_gds fail -- \
 run_case rings_missing_netlist fail --says "cannot read" -- \
     netlist_case tests/cases/rings/absent.spice "$TEST_TMP/rings_gds/pair_dnw_cc.gds" pair_dnw_cc
 run_case rings_missing_layout fail --says "no layout" -- rings --dir "$TEST_TMP/nowhere" --gds "$TEST_TMP/rings_gds_none" pair_dnw_cc
+
+# nfets on vss in deep n-well: the pair, the OTA's reference mirror and the OTA
+run_case rings_substrate_nfet_in_dnw pass --says "PASS rings: pair_dnw_cc" -- \
+    netlist_case tests/cases/rings/pair_dnw_cc_vss.spice "$TEST_TMP/rings_gds/pair_dnw_cc.gds" pair_dnw_cc
+run_case rings_ota_ref pass --says "PASS rings: ota_ref" -- \
+    rings --dir build/tilers --gds "$TEST_TMP/rings_gds" ota_ref
+run_case rings_ground_nfet_in_dnw pass --says "PASS rings: ota_ref" -- \
+    rings --dir build/tilers --netlist tests/cases/rings/ota_ref_vss.spice --gds "$TEST_TMP/rings_gds" ota_ref
+run_case rings_ota pass --says "PASS rings: ota: 53 devices listed" -- \
+    rings --dir build/blocks --netlist build/blocks/ota.spice --gds "$TEST_TMP/rings_gds" ota
+
+# flattened netlists, each bulk named by the top cell
+run_case rings_wrapped_nfet_dnw fail --says "6 nfet_dnw outside a closed p+ ring and deep n-well" -- \
+    netlist_case tests/cases/rings/pair_n_id_wrapped.spice "$TEST_TMP/rings_gds/pair_n_id.gds" pair_n_id
+run_case rings_wrapped_nfet pass --says "PASS rings: pair_n_id: 6 devices listed" -- \
+    netlist_case tests/cases/rings/pair_n_id_wrapped_vss.spice "$TEST_TMP/rings_gds/pair_n_id.gds" pair_n_id
+run_case rings_undefined_subcircuit fail --says "subcircuit pair_half is instantiated but not defined" -- \
+    netlist_case tests/cases/rings/undefined_subcircuit.spice "$TEST_TMP/rings_gds/pair_dnw_cc.gds" pair_dnw_cc
+run_case rings_self_instance fail --says "subcircuit pair_half instantiates itself" -- \
+    netlist_case tests/cases/rings/self_instance.spice "$TEST_TMP/rings_gds/pair_dnw_cc.gds" pair_dnw_cc

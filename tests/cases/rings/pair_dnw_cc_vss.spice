@@ -4,12 +4,8 @@ xa_1 da ga s vss sky130_fd_pr__nfet_01v8 w=10.0 l=1.0
 xb_1 db gb s vss sky130_fd_pr__nfet_01v8 w=10.0 l=1.0
 xb_2 db gb s vss sky130_fd_pr__nfet_01v8 w=10.0 l=1.0
 xa_2 da ga s vss sky130_fd_pr__nfet_01v8 w=10.0 l=1.0
-xdummy_1 da da da vss sky130_fd_pr__nfet_01v8 w=10.0 l=1.0
-xdummy_2 da da da vss sky130_fd_pr__nfet_01v8 w=10.0 l=1.0
 xa_3 da ga s vss sky130_fd_pr__nfet_01v8 w=10.0 l=1.0
 xb_3 db gb s vss sky130_fd_pr__nfet_01v8 w=10.0 l=1.0
 xb_4 db gb s vss sky130_fd_pr__nfet_01v8 w=10.0 l=1.0
 xa_4 da ga s vss sky130_fd_pr__nfet_01v8 w=10.0 l=1.0
-xdummy_3 da da da vss sky130_fd_pr__nfet_01v8 w=10.0 l=1.0
-xdummy_4 da da da vss sky130_fd_pr__nfet_01v8 w=10.0 l=1.0
 .ends pair_dnw_cc
