@@ -71,7 +71,7 @@ BLOCK_BUILD  := $(BUILD)/blocks
 OTA_PARTS    := $(foreach entry,$(OTA_INSTANCES),$(TILE_BUILD)/$(word 1,$(subst :, ,$(entry))).spice) \
                 $(TILE_BUILD)/res_sense.spice
 
-.PHONY: all build leaves tilers blocks signoff test study passives arrays ota $(LEAVES) $(INSTANCE_NAMES)
+.PHONY: all build leaves tilers blocks signoff test study passives arrays ota FORCE $(LEAVES) $(INSTANCE_NAMES)
 
 all: build signoff
 
@@ -101,8 +101,14 @@ entry       = $(subst :, ,$(filter $(1):%,$(INSTANCES)))
 tiler_of    = $(word 2,$(call entry,$(1)))
 tiler_args  = $(subst /,:,$(wordlist 3,$(words $(call entry,$(1))),$(call entry,$(1))))
 
+# an instance is tiled again when its entry above changes
+.PRECIOUS: $(TILE_BUILD)/%.args
+$(TILE_BUILD)/%.args: FORCE
+	@mkdir -p $(TILE_BUILD)
+	@echo '$(call entry,$*)' | cmp -s - $@ || echo '$(call entry,$*)' >$@
+
 .SECONDEXPANSION:
-$(TILE_BUILD)/%.mag: tilers/$$(call tiler_of,$$*).tcl $(TILER_LIB) $(LEAF_LIB) $(TILER_LEAVES)
+$(TILE_BUILD)/%.mag: tilers/$$(call tiler_of,$$*).tcl $(TILE_BUILD)/%.args $(TILER_LIB) $(LEAF_LIB) $(TILER_LEAVES)
 	@mkdir -p $(TILE_BUILD)
 	TILER=$(call tiler_of,$*) TILER_ARGS="$(strip $(call tiler_args,$*)) $* $(TILE_BUILD) $(LEAF_BUILD)" \
 	    $(MAGIC) tilers/lib/run.tcl </dev/null >$(TILE_BUILD)/$*.build.log 2>&1 \

@@ -42,9 +42,9 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - sizing check of the device study (doc/devices.md sections 6 and 7),
        then modulator.current_ua at five corners with vbn and vbp flagged at
        a clamp
-     - sizing check passes in the tests; OTA schematic at five corners:
+     - sizing check passes in the tests; extracted OTA at five corners:
        28.9 uA to 31.4 uA with both wells inside 0.05 V to 0.35 V of forward
-       bias (ota_op, doc/ota.md section 3), 42.4 uA with the reference and
+       bias (ota_op, doc/ota.md sections 3 and 10), 42.4 uA with the reference and
        the DAC share of 10.8 uA at low resistors by hand; modulator bench
        not yet built
    * - R5
@@ -56,16 +56,17 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - OTA noise allowance costs more area than the limit
      - noise bench on the extracted integrator at every corner, 20 Hz to
        20 kHz and 1.46 kHz to 20 kHz
-     - OTA schematic: 7.06 to 7.14 uVrms per side at five corners against
-       8.4 uVrms (ota_noise, doc/ota.md section 6); integrator bench not yet
-       built
+     - extracted OTA: 7.06 to 7.14 uVrms per side at five corners against
+       8.4 uVrms (ota_noise, doc/ota.md sections 6 and 10); integrator bench
+       not yet built
    * - R7
      - Quarter-W input-pair fault does not fail the GBW row
      - the two quarter-W [[fault]] entries at tt, patched and unpatched
        gain_db and gbw_mhz side by side
-     - on the schematic at tt the copy gives 42.46 dB and 1.941 MHz against
-       52.22 dB and 6.840 MHz, failing both rows (doc/ota.md section 8); the
-       [[fault]] entries come with the OTA layout
+     - closed: the faults input_pair_quarter_w_gain and
+       input_pair_quarter_w_gbw are caught on the extracted OTA, 41.77 dB
+       and 1.68 MHz at worst against 51.85 dB and 5.97 MHz unpatched
+       (doc/ota.md section 8)
    * - R8
      - Halved cap1 can be absorbed by the one-bit quantiser
      - c1 sweep of the loop script from 0.5 to 2.5 with the swing limit;
@@ -122,9 +123,10 @@ signoff/pending until that test has run in full.
      - Dummy fingers would break the transistor cap
      - transistor-instance count of the extracted OTA and integrator,
        printed with their datasheets, against the cap
-     - OTA schematic: 53 transistors, 77 with the DAC drivers, against the
-       cap of 90 (doc/ota.md section 2); the end dummies are poly stripes;
-       extracted counts not yet printed
+     - extracted OTA: 53 transistors, 77 with the DAC drivers, against the
+       cap of 90, and 6 kit resistors (doc/ota.md section 9, test
+       ota_count_extracted); the end dummies are poly stripes; the
+       integrator's count is open
    * - R15
      - A multiplier on a kit passive is silently dropped
      - ``make arrays`` simulates R1, every tap, the sense resistors and cap1

@@ -10,12 +10,16 @@ place, as listed below.
 
 | Device in the tiler's netlist | Must sit in |
 |---|---|
-| nfet whose bulk is vss (or vgnd, gnd, sub) | a closed p+ ring, outside deep n-well |
+| nfet whose bulk is vss (or vgnd, gnd, sub) | a closed p+ ring, in or out of deep n-well |
 | nfet whose bulk is any other net | a closed p+ ring inside deep n-well |
 | pfet | a closed n+ ring |
 
-The devices and their bulk nets come from the tiler's SPICE netlist, never from
-the layout's net names. With the deep n-well removed the p-well joins the
+The devices and their bulk nets come from the cell's SPICE netlist, never from
+the layout's net names. A block's netlist is flattened through its
+subcircuits, so each bulk is judged by its net in the top cell, and an
+instance of a subcircuit that the file does not define, or a subcircuit that
+instantiates itself, fails. A gate in deep n-well counts first toward the
+nfets whose bulk is not ground, so that one gate never places two devices. With the deep n-well removed the p-well joins the
 substrate, and the name of the merged net then depends on label order. A gate
 is the overlap of poly and diffusion, typed by its implant, and a ring is
 closed when the merged tap of its kind has a hole around the gate. The rule
@@ -25,10 +29,12 @@ when the GDS or the netlist cannot be read. It prints one line for each group
 of devices and a last line with the counts.
 
     bash checks/rings.sh pair_dnw_cc pair_p_cc pair_n_id mirror_n_124
+    bash checks/rings.sh --dir build/blocks --netlist build/blocks/ota.spice ota
 
 checks/rings.sh writes each cell's GDS from its .mag with Magic into build/gds
 and runs `klayout -b -r checks/rings.lydrc -rd gds=... -rd netlist=... -rd cell=...`
-with the netlist that the tiler wrote beside the layout.
+with the netlist that the tiler wrote beside the layout, or the one given by
+--netlist.
 
 ## 2. Runs and faults
 

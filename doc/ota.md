@@ -8,7 +8,8 @@ input, a diode-connected and a cross-coupled inverter as first-stage load, a
 second-stage inverter fed from the first stage of the opposite side, and a
 feedforward inverter from the input to the output. Every NMOS of the core sits
 in a p-well inside deep n-well on the net vbn, and every PMOS of the core in an
-n-well on the net vbp. A floating capacitor of two MiM tiles each way between
+n-well on the net vbp. The NMOS of the bias and the CMFB (the reference mirror
+and the CMFB load) sit in deep n-well too, with their p-well on vss. A floating capacitor of two MiM tiles each way between
 the two first-stage nodes (xp, xn) sets the phase margin for the differential
 signal and leaves the common mode untouched.
 
@@ -229,27 +230,150 @@ ota_ac at tt on it with `-D ota_netlist=`. Table 8.1 gives both (finding R7).
 | schematic | 52.22 | 6.840 |
 | quarter-W copy | 42.46 | 1.941 |
 
-The copy fails both the gain row (45 dB) and the unity-gain row (4 MHz). The
-[[fault]] entries of the two rows come with the OTA layout.
+The copy fails both the gain row (45 dB) and the unity-gain row (4 MHz).
+The patch tests/faults/input_pair_quarter_w.patch makes the same cut in the
+layout. It tiles the four pairs gated by inp and inn from quarter-width
+fingers and leaves every other instance as it is. The sign-off configuration
+plants it twice, as the faults input_pair_quarter_w_gain and
+input_pair_quarter_w_gbw, which must fail the rows ota_gain and ota_gbw on
+the extracted netlist. Table 8.2 gives the figures of `signoff run
+signoff/integrator.toml --only faults` on commit 741f1f3.
 
-## 9. Design bounds in the sign-off
+| Case | gain_db, five corners | gbw_mhz, five corners | Result |
+|---|---|---|---|
+| layout | 51.85 to 52.44 | 5.965 to 6.682 | both rows met |
+| layout with the patch | 41.77 to 42.97 | 1.68 to 1.97 | both faults caught |
+
+At tt the patched layout gives 42.46 dB and 1.834 MHz, and its phase margin of
+65.0 deg still meets its row.
+
+## 9. Layout
+
+The layout is written by blocks/ota/ota.tcl, which places the tiler instances
+of the schematic and routes them in Magic (`make blocks`, build/blocks/ota.mag).
+The generator reads the instances and their nets from blocks/ota/ota.spice and
+the port order of each tiler subcircuit, so the wiring follows the schematic.
+Each instance keeps its own closed guard ring. The instances stand in stacks
+from left to right, as listed in table 9.1 (coordinates in um, from the run of
+`make blocks` at commit c0c0ad0).
+
+| Stack | x | Instances, bottom up | Wells |
+|---|---|---|---|
+| 1 | 0 to 9.68 | ota_ff_p | n-well on vbp |
+| 2 | 11.08 to 19.76 | ota_second_p | n-well on vbp |
+| 3 | 21.16 to 30.84 | ota_main_p, ota_diode_p, ota_replica | n-well on vbp |
+| 4 | 32.24 to 41.92 | ota_cross_p, ota_cmfb_pair | vbp, then vdd |
+| 5 | 46.22 to 68.36 | ota_second_n, ota_ff_n, ota_main_n, ota_diode_n | deep n-well region |
+| 6 | 68.86 to 91.00 | ota_cross_n, ota_clamp_p, ota_clamp_n, ota_ref, ota_cmfb_load | deep n-well region |
+| 7 | 99.60 to 112.85 | res_sense | substrate |
+| 8 | 114.85 to 125.53 | ota_cmfb_tail | n-well on vdd |
+| above 7 and 8 | 93.00 to 152.29, y 89.68 to 199.79 | ota_c1 | none |
+
+The NMOS stacks share one deep n-well. Each instance brings its own deep n-well
+and n-well band, and the generator joins them with deep n-well under the gaps
+and n-well over every part of the region that no instance covers, with the
+deep n-well 0.4 um inside the region's edge. The p-well of each instance stays
+isolated inside its own band. This keeps the NMOS instances 0.5 um apart
+instead of the 6.3 um that two separate deep n-wells need. The PMOS stacks
+keep 1.4 um between n-wells and 4.3 um from the deep n-well region, which
+places their n-well 4.7 um from the deep n-well.
+
+The routing uses two layers above the instances. Each net of a stack has a
+vertical metal3 lane over the stack, with a via2 where the lane crosses the
+instance's metal2 track of that net. A track is run out on metal2 where the
+lane lies beyond it, and a ring is reached by a via1 on its band and a metal2
+run along it. The lanes end on metal4 buses, one for each of the 16 nets,
+below the instances (y -1.2 to -16.2). The instances hold no metal3 or metal4
+of their own, except ota_c1, whose ports run down on metal3 past the left and
+right of stacks 7 and 8. The port pins are labelled on the metal4 buses at the
+left edge, in the order of the schematic's ports.
+
+Table 9.2 gives the size and the device count. The count is printed by
+`tclsh benches/ota_sweep/instances.tcl build/extracted/ota.spice ota 24 90`
+after `signoff extract signoff/integrator.toml ota` at commit 522c0e3.
+
+| Quantity | Value |
+|---|---|
+| Size | 154.49 um x 265.08 um |
+| Area | 40,954 um2 |
+| Transistors | 53, 77 with the 24 DAC drivers (cap 90) |
+| Resistors | 6 (res_sense, two 500 kOhm chains of three segments and dummies) |
+| MiM tiles | 18 (4 in use, 14 dummies) |
+
+The area is 2.7 times the plan's 15,000 um2, because the PMOS fingers are 80 um
+and 240 um tall and the instances keep their own rings. The whole integrator
+can still meet 0.1 mm2 with the OTA turned on its side above the cap1 array
+(303 um x 110 um) and the resistor array beside it, about 85,000 um2.
+
+The cell ota passes drc (the kit's KLayout deck and Magic's full rules), lvs
+with sizes and pex in `signoff run`. The own ring rule runs on it with
+`bash checks/rings.sh --dir build/blocks --netlist build/blocks/ota.spice ota`,
+and the centroid test on the gates of inp and inn over the whole block gives a
+difference of 0.000 nm (tests/test_ota.sh, case ota_layout_centroid_inputs).
+The second stage and the diode-connected and cross-coupled loads are
+interdigitated pairs of one finger each, so they have no common centroid.
+
+## 10. Extracted figures
+
+The rows are judged on the netlist that Magic extracts from the layout, with
+wiring capacitance. Table 10.1 gives the extracted figures beside those of the
+schematic (table 4.1), from `signoff run signoff/integrator.toml --only
+pex,spec,goals` on the layout of commit c0c0ad0.
+
+| Corner | gain_db schematic | gain_db layout | gbw_mhz schematic | gbw_mhz layout | pm_deg schematic | pm_deg layout |
+|---|---|---|---|---|---|---|
+| tt | 52.22 | 52.21 | 6.840 | 6.351 | 78.17 | 78.58 |
+| ss_rchigh | 52.39 | 52.40 | 6.445 | 5.965 | 79.08 | 79.38 |
+| ff_rclow | 51.92 | 51.92 | 7.173 | 6.682 | 77.18 | 77.72 |
+| ss_rclow | 51.85 | 51.85 | 6.471 | 5.987 | 77.34 | 77.87 |
+| ff_rchigh | 52.43 | 52.43 | 7.144 | 6.659 | 78.94 | 79.26 |
+| tt, 10 mismatch samples | 50.53 to 53.91 | 50.98 to 55.32 | 6.458 to 7.197 | 6.215 to 6.647 | 78.01 to 78.38 | 78.46 to 78.73 |
+
+Every row holds after extraction, with at least 5.9 dB, 1.96 MHz and 17.7 deg
+of margin. The unity-gain frequency falls by 7 %. The extracted netlist holds
+0.20 pF and 0.26 pF of wiring on outn and outp against the 6 pF load, and
+0.35 pF and 0.38 pF on xn and xp, most of it the bottom plate of ota_c1. The
+gain and the phase margin barely move. The current, gmcm / gmff, the forward
+bias of the wells and the noise equal those of the schematic to the printed
+digits (idd 28.9 uA to 31.4 uA, gmcm / gmff -0.508 at worst, noise 7.06 uVrms
+to 7.14 uVrms per side). The output common mode at ss_rclow moves from 5.4 mV
+to 5.6 mV.
+
+## 11. Offset
+
+The bench benches/ota_offset/ota_offset.sp closes a unity loop at DC around
+the extracted OTA (each input at vcm plus or minus half the differential
+output, which is negative feedback because the OTA inverts) and prints the
+differential input in uV. The stretch row offset_sigma takes the standard
+deviation over 40 mismatch samples with fixed seeds at tt. Table 11.1 gives
+the result of `signoff sim signoff/integrator.toml ota_offset --corner tt` at
+commit 522c0e3.
+
+| Figure | Value |
+|---|---|
+| offset sigma, 40 samples | 686 uV |
+| least and greatest sample | -1073 uV and 1500 uV |
+
+The offset adds to the integrator's own DC error and is removed by the loop of
+the modulator. It is not a row of the specification.
+
+## 12. Design bounds in the sign-off
 
 The sign-off configuration carries the bounds below as stretch rows of the
 project, with a [[goal]] on the worst corner of each, so that `signoff run`
-fails when one is broken. They apply to the schematic until the layout exists.
+fails when one is broken. They are judged on the extracted netlist.
 
-| Bound | Figure | Worst corner on the schematic |
+| Bound | Figure | Worst corner after extraction |
 |---|---|---|
 | gmcm / gmff at most -0.2 | ota_op.gmcm_ratio | -0.508 (ss_rchigh) |
-| forward bias of vbn from 0.05 V to 0.35 V | ota_op.fbb_n_v | 0.189 V (ff) and 0.276 V (ss) |
-| forward bias of vbp from 0.05 V to 0.35 V | ota_op.fbb_p_v | 0.189 V (ff) and 0.276 V (ss) |
-| output common mode within 20 mV of vcm | ota_op.vocm_mv | -2.3 mV (ff) and 5.4 mV (ss) |
+| forward bias of vbn from 0.05 V to 0.35 V | ota_op.fbb_n_v | 0.189 V (ff_rclow) and 0.276 V (ss_rchigh) |
+| forward bias of vbp from 0.05 V to 0.35 V | ota_op.fbb_p_v | 0.189 V (ff_rclow) and 0.276 V (ss_rchigh) |
+| output common mode within 20 mV of vcm | ota_op.vocm_mv | -2.3 mV (ff_rchigh) and 5.6 mV (ss_rclow) |
 | noise of one side at most 8.4 uVrms | ota_noise.side_uv | 7.14 uVrms (ss_rchigh) |
 
-## 10. Open points
+## 13. Open points
 
 The clamps were not driven to their limit by any bench of this datasheet,
 because the start-up of the wells is measured with the integrator. The
-crossings of temperature and supply, the offset bench and the layout are not
-yet made. The goal figures carry the suffix .schematic and must be renamed
-when the layout exists.
+crossings of temperature and supply are not yet made. The gain target of
+55 dB is missed by 2.8 dB (section 4).
