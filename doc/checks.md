@@ -39,18 +39,21 @@ with the netlist that the tiler wrote beside the layout, or the one given by
 ## 2. Runs and faults
 
 The results listed below were printed by `bash tests/run.sh rings` at commit
-f24cb2c. Only the
-clean instances pass. The faulty copies are made in a scratch folder from the
-patches of tests/faults, which are also [[fault]] entries of the sign-off
-configuration.
+c02b9bc. The faulty copies are made in a scratch folder from the patches of
+tests/faults, which are also [[fault]] entries of the sign-off configuration.
 
 | Case | Result |
 |---|---|
-| pair_dnw_cc, pair_p_cc, pair_n_id, mirror_n_124 | pass, every device in place |
+| pair_dnw_cc, pair_p_cc, pair_n_id, mirror_n_124, ota_ref | pass, every device in place |
+| ota with build/blocks/ota.spice | pass, 53 devices listed and placed (10 nfet on vss in deep n-well, 18 nfet_dnw, 25 pfet) |
 | pair_dnw_cc from the copy with the deep n-well removed | fails, 8 nfet_dnw outside a closed p+ ring and deep n-well |
 | pair_dnw_cc from the copy with the guard ring removed | fails, 8 nfet_dnw outside a closed p+ ring and deep n-well |
 | netlist with one more nfet or one pfet than the layout | fails, fewer gates than listed |
-| netlist with the bulk on vss | fails, 12 nfet outside a closed p+ ring, outside deep n-well |
+| netlist with the bulk on vss over the pair in deep n-well | passes, an nfet on vss may sit in deep n-well |
+| netlist with the bulk on vss over the copy with the guard ring removed | fails, 8 nfet outside a closed p+ ring |
+| netlist with 5 nfets off ground and 4 on ground over 8 gates in deep n-well | fails, 1 nfet outside a closed p+ ring |
+| two-level netlist with the bulk on a non-ground net over a pair without deep n-well | fails, 6 nfet_dnw outside a closed p+ ring and deep n-well |
+| netlist instantiating an undefined subcircuit, or a subcircuit that instantiates itself | fails |
 | missing or unreadable GDS or netlist, no subcircuit, no transistor | fails |
 
 The faults of the sign-off configuration are listed below, as judged by
