@@ -18,10 +18,11 @@ SIGNOFF_CFG  := signoff/integrator.toml
 OTA_LEAVES   := nfet_first_unit nfet_first_dummy nfet_cross_unit nfet_cross_dummy nfet_out_unit \
                 nfet_out_dummy pfet_first_unit pfet_first_dummy pfet_cross_unit pfet_cross_dummy \
                 pfet_out_unit pfet_out_dummy
+DAC_LEAVES   := nfet_short_unit nfet_short_dummy pfet_short_unit pfet_short_dummy
 LEAVES       := nfet_finger pfet_finger nfet_dnw_finger tap nfet_short pfet_short \
                 res_tap_segment res_sense_segment mim_tile ring_p_edge ring_p_corner ring_n_edge \
                 ring_n_corner nfet_unit nfet_unit_dummy pfet_unit pfet_unit_dummy res_tap_unit \
-                res_tap_dummy res_sense_unit res_sense_dummy mim_tile_dummy $(OTA_LEAVES)
+                res_tap_dummy res_sense_unit res_sense_dummy mim_tile_dummy $(OTA_LEAVES) $(DAC_LEAVES)
 LEAF_LIB     := $(wildcard leaves/lib/*.tcl)
 
 # OTA: core pairs, p side device a and n side device b; bias and CMFB
@@ -44,6 +45,10 @@ OTA_INSTANCES := ota_main_n:pair:nfet_dnw_first:centroid:2 \
                 ota_cmfb_load:mirror:nfet_dnw:1/1:1 \
                 ota_c1:mim_array:2
 
+# DAC drivers: one pair for each tap, the p side device a and the n side b
+DAC_INSTANCES := dac_n:pair:nfet_short:interdigitated:1 \
+                dac_p:pair:pfet_short:interdigitated:1
+
 # Tiler instances: name, tiler, then the tiler's arguments before the name
 INSTANCES    := ring_p_min:guard_ring:p:1:1 \
                 ring_n_min:guard_ring:n:2:2 \
@@ -59,17 +64,19 @@ INSTANCES    := ring_p_min:guard_ring:p:1:1 \
                 res_sense:resistor_array:pair:sense:2 \
                 mim_cap1:mim_array:30 \
                 mim_small:mim_array:4 \
-                $(OTA_INSTANCES)
+                $(OTA_INSTANCES) \
+                $(DAC_INSTANCES)
 
 INSTANCE_NAMES := $(foreach entry,$(INSTANCES),$(word 1,$(subst :, ,$(entry))))
 TILER_LIB    := $(wildcard tilers/lib/*.tcl)
 TILER_LEAVES := $(addprefix $(LEAF_BUILD)/,$(addsuffix .mag,ring_p_edge ring_p_corner ring_n_edge \
                 ring_n_corner nfet_unit nfet_unit_dummy pfet_unit pfet_unit_dummy res_tap_unit res_tap_dummy \
-                res_sense_unit res_sense_dummy mim_tile mim_tile_dummy $(OTA_LEAVES)))
+                res_sense_unit res_sense_dummy mim_tile mim_tile_dummy $(OTA_LEAVES) $(DAC_LEAVES)))
 
 BLOCK_BUILD  := $(BUILD)/blocks
 OTA_PARTS    := $(foreach entry,$(OTA_INSTANCES),$(TILE_BUILD)/$(word 1,$(subst :, ,$(entry))).spice) \
                 $(TILE_BUILD)/res_sense.spice
+INTEGRATOR_PARTS := $(addprefix $(TILE_BUILD)/,$(addsuffix .spice,mim_cap1 res_dac dac_n dac_p))
 
 .PHONY: all build leaves tilers blocks signoff test study passives arrays ota FORCE $(LEAVES) $(INSTANCE_NAMES)
 
@@ -117,14 +124,19 @@ $(TILE_BUILD)/%.mag: tilers/$$(call tiler_of,$$*).tcl $(TILE_BUILD)/%.args $(TIL
 # ------------------------------------------------------------------------------
 # Block schematics: the top subcircuit with every tiler subcircuit it uses
 # ------------------------------------------------------------------------------
-blocks: $(BLOCK_BUILD)/ota.spice $(BLOCK_BUILD)/ota.mag
+blocks: $(BLOCK_BUILD)/ota.spice $(BLOCK_BUILD)/ota.mag $(BLOCK_BUILD)/integrator.spice
 
 $(BLOCK_BUILD)/ota.spice: blocks/ota/ota.spice $(OTA_PARTS)
 	@mkdir -p $(BLOCK_BUILD)
 	{ echo "* ota.spice : written by make from blocks/ota/ota.spice and the tiler subcircuits"; \
 	  cat $(OTA_PARTS) blocks/ota/ota.spice; } >$@
 
-$(OTA_PARTS): $(TILE_BUILD)/%.spice: $(TILE_BUILD)/%.mag
+$(OTA_PARTS) $(INTEGRATOR_PARTS): $(TILE_BUILD)/%.spice: $(TILE_BUILD)/%.mag
+
+$(BLOCK_BUILD)/integrator.spice: blocks/integrator/integrator.spice $(BLOCK_BUILD)/ota.spice $(INTEGRATOR_PARTS)
+	@mkdir -p $(BLOCK_BUILD)
+	{ echo "* integrator.spice : written by make from blocks/integrator/integrator.spice, the OTA and the tiler subcircuits"; \
+	  cat $(BLOCK_BUILD)/ota.spice $(INTEGRATOR_PARTS) blocks/integrator/integrator.spice; } >$@
 
 # OTA layout: the tiler instances of the schematic, placed and routed
 $(BLOCK_BUILD)/ota.mag: blocks/ota/ota.tcl blocks/ota/ota.spice $(OTA_PARTS) $(LEAF_LIB) $(TILER_LIB)

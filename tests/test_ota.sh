@@ -16,6 +16,7 @@ mkdir -p "$ota_tmp"
 
 run_case ota_count_schematic pass --says "within the cap of 90" -- $ota_count build/blocks/ota.spice ota 24 90
 run_case ota_count_good pass --says "top_transistors = 5" -- $ota_count $ota_cases/hier_good.spice top
+run_case ota_count_continued pass --says "top_transistors = 5" -- $ota_count $ota_cases/hier_continued.spice top
 run_case ota_count_at_cap pass --says "8 transistors within the cap of 8" -- $ota_count $ota_cases/hier_good.spice top 3 8
 run_case ota_count_past_cap fail --says "make 8, above the cap of 7" -- $ota_count $ota_cases/hier_good.spice top 3 7
 run_case ota_count_missing_cell fail --says "absent, which is not defined" -- $ota_count $ota_cases/hier_missing.spice top
@@ -116,3 +117,5 @@ ota_count_extracted() {
     $ota_count build/extracted/ota.spice ota 24 90
 }
 run_case ota_count_extracted pass --says "77 transistors within the cap of 90" -- ota_count_extracted
+run_case integrator_count_schematic pass --says "integrator_resistors = 32" -- \
+    $ota_count build/blocks/integrator.spice integrator 0 90

@@ -23,8 +23,12 @@ if {[llength $argv] == 4} {
 if {[catch {open $path} channel]} {
     fail "cannot read $path"
 }
-set lines [split [read $channel] "\n"]
+set text [read $channel]
 close $channel
+
+# continuation lines join the line above
+regsub -all {\n[ \t]*\+} $text " " text
+set lines [split $text "\n"]
 
 # ------------------------------------------------------------------------------
 # Subcircuits and their instance lines

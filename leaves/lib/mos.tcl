@@ -294,7 +294,7 @@ proc unit_pitch {l} {
 proc mos_unit {kind w l dummy} {
     global rule finger
     check_size w $w 0.42
-    check_size l $l 0.27
+    check_size l $l 0.15
     lassign [mos_layers $kind] gate diff dc
     set sd $finger(sd)
     set pitch [unit_pitch $l]
@@ -302,12 +302,18 @@ proc mos_unit {kind w l dummy} {
     set x1 [expr {$sd / 2.0}]
     set x2 [expr {$x1 + $l}]
     set gx [expr {($x1 + $x2) / 2.0}]
+    set short [expr {$l < $rule(poly_w) + 2 * $rule(poly_diff)}]
 
     if {$dummy} {
-        set px1 [expr {$x1 + $rule(poly_diff)}]
-        set px2 [expr {$x2 - $rule(poly_diff)}]
-        if {$px2 - $px1 < $rule(poly_w)} {
-            error "a dummy stripe at l = $l um is narrower than $rule(poly_w) um"
+        # A short dummy has no room for the spacing on both sides, so its
+        # stripe leans outward, away from the finger on its right. The tiler
+        # places the dummy at the right-hand end mirrored.
+        if {$short} {
+            set px1 [expr {$x1 - $rule(poly_diff)}]
+            set px2 [expr {$px1 + $l}]
+        } else {
+            set px1 [expr {$x1 + $rule(poly_diff)}]
+            set px2 [expr {$x2 - $rule(poly_diff)}]
         }
         rect poly $px1 [expr {-$rule(poly_end)}] $px2 [expr {$w + $rule(poly_end)}]
         return [dict create pitch $pitch bottom [expr {-$rule(poly_end)}] top [expr {$w + $rule(poly_end)}]]
@@ -320,10 +326,16 @@ proc mos_unit {kind w l dummy} {
         contact_column $dc $cx $rule(diff_ct) [expr {$w - $rule(diff_ct)}]
     }
 
-    # gate contact pad above the diffusion
-    set gy [expr {$w + $rule(pc_diff)}]
+    # gate contact pad above the diffusion; a short gate is widened at the
+    # pad and lifted, as on the single short finger
+    set gy [expr {$w + $rule(pc_diff) + ($short ? $finger(short_lift) : 0.0)}]
     rect poly $x1 [expr {-$rule(poly_end)}] $x2 0
     rect poly $x1 $w $x2 [expr {$gy + $rule(licon) + $rule(pc_encl)}]
+    if {$short} {
+        set pad [expr {$half + 0.05}]
+        rect poly [expr {$gx - $pad}] [expr {$gy - $rule(pc_encl)}] \
+                  [expr {$gx + $pad}] [expr {$gy + $rule(licon) + $rule(pc_encl)}]
+    }
     poly_contact $gx $gy
     rect mcon [expr {$gx - $half}] $gy [expr {$gx + $half}] [expr {$gy + $rule(licon)}]
     set gm [list [expr {$gx - $half - $rule(m1_end)}] [expr {$gy - $rule(m1_encl)}] \

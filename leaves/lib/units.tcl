@@ -10,6 +10,8 @@ set unit(finger_ua)  0.5
 set unit(nshort_w)   2.0
 set unit(pshort_w)   20.0
 set unit(short_l)    0.15
+set unit(nshort_l)   $unit(short_l)
+set unit(pshort_l)   $unit(short_l)
 
 # OTA fingers: first stage, cross-coupled load and output stage
 set unit(first_n_w)  24.0

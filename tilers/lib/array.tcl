@@ -44,6 +44,10 @@ proc leaf_kind {leaf} {
     return [dict get $leaf_kinds $leaf]
 }
 
+# DAC driver fingers at the short length
+dict set leaf_kinds nfet_short {unit nfet_short_unit dummy nfet_short_dummy model sky130_fd_pr__nfet_01v8 size nshort ring p dnw 0 bulk vss}
+dict set leaf_kinds pfet_short {unit pfet_short_unit dummy pfet_short_dummy model sky130_fd_pr__pfet_01v8 size pshort ring n dnw 0 bulk b}
+
 
 # ------------------------------------------------------------------------------
 # Source and drain sharing
@@ -185,9 +189,9 @@ proc build_array {spec} {
             }
         }
 
-        # dummy at each end
+        # dummy at each end, the right-hand one mirrored
         place [dict get $kind dummy] 0 0 $dy
-        place [dict get $kind dummy] 0 [expr {($fingers_total - 1) * $pitch}] $dy
+        place [dict get $kind dummy] h [expr {$fingers_total * $pitch}] $dy
 
         # fingers between them; a finger is symmetric, so its source and drain
         # are set by the routing alone
