@@ -124,7 +124,8 @@ $(TILE_BUILD)/%.mag: tilers/$$(call tiler_of,$$*).tcl $(TILE_BUILD)/%.args $(TIL
 # ------------------------------------------------------------------------------
 # Block schematics: the top subcircuit with every tiler subcircuit it uses
 # ------------------------------------------------------------------------------
-blocks: $(BLOCK_BUILD)/ota.spice $(BLOCK_BUILD)/ota.mag $(BLOCK_BUILD)/integrator.spice
+blocks: $(BLOCK_BUILD)/ota.spice $(BLOCK_BUILD)/ota.mag $(BLOCK_BUILD)/integrator.spice \
+        $(BLOCK_BUILD)/integrator.mag
 
 $(BLOCK_BUILD)/ota.spice: blocks/ota/ota.spice $(OTA_PARTS)
 	@mkdir -p $(BLOCK_BUILD)
@@ -133,13 +134,23 @@ $(BLOCK_BUILD)/ota.spice: blocks/ota/ota.spice $(OTA_PARTS)
 
 $(OTA_PARTS) $(INTEGRATOR_PARTS): $(TILE_BUILD)/%.spice: $(TILE_BUILD)/%.mag
 
+# integrator layout: the OTA, cap1, the resistor array and the drivers
+$(BLOCK_BUILD)/integrator.mag: blocks/integrator/integrator.tcl blocks/lib/route.tcl $(BLOCK_BUILD)/integrator.spice \
+                              $(BLOCK_BUILD)/ota.mag
+	@mkdir -p $(BLOCK_BUILD)
+	INTEGRATOR_SCHEMATIC=blocks/integrator/integrator.spice BLOCK_DIR=$(BLOCK_BUILD) TILE_DIR=$(TILE_BUILD) \
+	    LEAF_DIR=$(LEAF_BUILD) $(MAGIC) blocks/integrator/integrator.tcl </dev/null \
+	    >$(BLOCK_BUILD)/integrator.build.log 2>&1 || { cat $(BLOCK_BUILD)/integrator.build.log; exit 1; }
+	@grep '^integrator:' $(BLOCK_BUILD)/integrator.build.log
+
 $(BLOCK_BUILD)/integrator.spice: blocks/integrator/integrator.spice $(BLOCK_BUILD)/ota.spice $(INTEGRATOR_PARTS)
 	@mkdir -p $(BLOCK_BUILD)
 	{ echo "* integrator.spice : written by make from blocks/integrator/integrator.spice, the OTA and the tiler subcircuits"; \
 	  cat $(BLOCK_BUILD)/ota.spice $(INTEGRATOR_PARTS) blocks/integrator/integrator.spice; } >$@
 
 # OTA layout: the tiler instances of the schematic, placed and routed
-$(BLOCK_BUILD)/ota.mag: blocks/ota/ota.tcl blocks/ota/ota.spice $(OTA_PARTS) $(LEAF_LIB) $(TILER_LIB)
+$(BLOCK_BUILD)/ota.mag: blocks/ota/ota.tcl blocks/lib/route.tcl blocks/ota/ota.spice $(OTA_PARTS) $(LEAF_LIB) \
+                       $(TILER_LIB)
 	@mkdir -p $(BLOCK_BUILD)
 	OTA_SCHEMATIC=blocks/ota/ota.spice TILE_DIR=$(TILE_BUILD) LEAF_DIR=$(LEAF_BUILD) BLOCK_DIR=$(BLOCK_BUILD) \
 	    $(MAGIC) blocks/ota/ota.tcl </dev/null >$(BLOCK_BUILD)/ota.build.log 2>&1 \
