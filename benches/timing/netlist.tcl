@@ -1,11 +1,11 @@
 # ------------------------------------------------------------------------------
-# netlist.tcl : synthetic integrator netlist for simulation timing
+# netlist.tcl : timing netlist, synthetic or extracted, and stimulus
 # ------------------------------------------------------------------------------
 
 set here  [file dirname [file normalize [info script]]]
-set usage "usage: tclsh netlist.tcl -transistors N -clocks K -dir FOLDER ?-resistor kit|linear? ?-input fine|clock|trnoise|quiet? ?-leaves FOLDER?"
+set usage "usage: tclsh netlist.tcl -transistors N|-extracted NETLIST -clocks K -dir FOLDER ?-resistor kit|linear? ?-input fine|clock|trnoise|quiet? ?-leaves FOLDER?"
 
-array set option [list -transistors "" -clocks "" -dir "" -resistor kit -input clock \
+array set option [list -transistors "" -extracted "" -clocks "" -dir "" -resistor kit -input clock \
     -leaves [file join $here .. .. leaves lib]]
 if {[llength $argv] % 2 != 0} {
     puts stderr $usage
@@ -18,7 +18,15 @@ foreach {key value} $argv {
     }
     set option($key) $value
 }
-foreach key {-transistors -clocks} {
+if {($option(-transistors) eq "") == ($option(-extracted) eq "")} {
+    puts stderr "give exactly one of -transistors and -extracted\n$usage"
+    exit 2
+}
+set counts -clocks
+if {$option(-extracted) eq ""} {
+    lappend counts -transistors
+}
+foreach key $counts {
     if {![string is integer -strict $option($key)] || $option($key) <= 0} {
         puts stderr "$key must be a positive integer\n$usage"
         exit 2
@@ -26,6 +34,10 @@ foreach key {-transistors -clocks} {
 }
 if {$option(-resistor) ni {kit linear}} {
     puts stderr "-resistor must be kit or linear\n$usage"
+    exit 2
+}
+if {$option(-extracted) ne "" && $option(-resistor) ne "kit"} {
+    puts stderr "the extracted netlist holds kit resistors only\n$usage"
     exit 2
 }
 if {$option(-input) ni {fine clock trnoise quiet}} {
@@ -38,6 +50,186 @@ if {$option(-dir) eq "" || ![file isdirectory $option(-dir)]} {
 }
 set transistors $option(-transistors)
 set clocks      $option(-clocks)
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+set dac_taps 6
+set ports {inp inn}
+foreach side {p n} {
+    for {set tap 1} {$tap <= $dac_taps} {incr tap} {
+        lappend ports d${side}$tap
+    }
+}
+lappend ports outp outn vcm iref vrefp vrefn vdd vss
+
+# ------------------------------------------------------------------------------
+# Tap bits
+# ------------------------------------------------------------------------------
+
+set seed 4057
+
+# The bits come from a first-order model of the integrator driven by the bin-11
+# tone, deciding on the state after every pending tap has been applied. This
+# keeps the simulated differential output within a few tenths of a volt in spite
+# of the six-clock FIR, whereas an unshaped random pattern would walk it into a
+# rail. A small fixed-seed dither keeps the pattern from repeating.
+set period    250e-9
+set edge      2e-9
+set delay     5e-9
+set c1        0.3334
+set tone      [expr {2.0 * acos(-1) * 11 / 8192}]
+set amplitude 0.5
+expr {srand($seed + 1)}
+set state 0.0
+set bits {}
+for {set k 0} {$k < $dac_taps} {incr k} {
+    lappend bits [expr {$k % 2}]
+}
+for {set k 0} {$k < $clocks} {incr k} {
+    set dither [expr {0.1 * (rand() - 0.5)}]
+    set bit [expr {$state + $dither > 0 ? 0 : 1}]
+    set input [expr {$amplitude * sin($tone * $k)}]
+    set state [expr {$state - $c1 * ($input + 1.0 - 2.0 * $bit)}]
+    lappend bits $bit
+}
+
+# Tap t at clock k holds the bit decided t-1 clocks earlier. Edges start 5 ns
+# after the clock. With trnoise the clock moves half a period later, because
+# the noise grid of trnoise is fixed at multiples of its step from zero.
+set offset [expr {$option(-input) eq "trnoise" ? $period / 2 : 0.0}]
+set file [open [file join $option(-dir) stimulus.spice] w]
+puts $file "* tap bits for $clocks clocks, first clock at $offset s"
+puts $file ".csparam offset=$offset"
+foreach side {p n} {
+    for {set tap 1} {$tap <= $dac_taps} {incr tap} {
+        set points {}
+        set level ""
+        for {set k 0} {$k < $clocks} {incr k} {
+            set bit [lindex $bits [expr {$dac_taps + $k - $tap + 1}]]
+            if {$side eq "n"} {
+                set bit [expr {1 - $bit}]
+            }
+            set value [expr {$bit ? 1.2 : 0.0}]
+            if {$level eq ""} {
+                lappend points 0 $value
+            } elseif {$value != $level} {
+                set start [expr {$offset + $k * $period + $delay}]
+                lappend points [format %.9e $start] $level [format %.9e [expr {$start + $edge}]] $value
+            }
+            set level $value
+        }
+        puts $file "vbit_${side}$tap d${side}$tap 0 pwl("
+        foreach {time value} $points {
+            puts $file "+ $time $value"
+        }
+        puts $file "+ )"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Input noise
+# ------------------------------------------------------------------------------
+
+# White noise on each input with linear steps between Gaussian samples, one
+# every 62.5 ns (fine) or one a clock at mid-clock (clock, trnoise). The rms
+# goes with the square root of the sample rate, so that every form has the
+# in-band density of 0.17 mV rms at 62.5 ns.
+set noise_step [expr {$option(-input) eq "fine" ? $period / 4 : $period}]
+set noise_rms  [expr {0.17e-3 * sqrt(62.5e-9 / $noise_step)}]
+expr {srand($seed + 2)}
+foreach side {p n} {
+    switch -- $option(-input) {
+        quiet {
+            puts $file "vnoise_$side in$side tone_$side 0"
+            continue
+        }
+        trnoise {
+            puts $file [format "vnoise_$side in$side tone_$side dc 0 trnoise(%.4e %.4e 0 0)" \
+                $noise_rms $noise_step]
+            continue
+        }
+        fine {
+            set times {}
+            for {set k 0} {$k <= 4 * $clocks} {incr k} {
+                lappend times [expr {$k * $noise_step}]
+            }
+        }
+        clock {
+            set times 0
+            for {set k 0} {$k < $clocks} {incr k} {
+                lappend times [expr {($k + 0.5) * $period}]
+            }
+        }
+    }
+    puts $file "vnoise_$side in$side tone_$side pwl("
+    foreach time $times {
+        set radius [expr {sqrt(-2.0 * log(1.0 - rand()))}]
+        set value [expr {$noise_rms * $radius * cos(2.0 * acos(-1) * rand())}]
+        puts $file [format "+ %.9e %.4e" $time $value]
+    }
+    puts $file "+ )"
+}
+close $file
+
+# ------------------------------------------------------------------------------
+# Extracted integrator
+# ------------------------------------------------------------------------------
+
+# The extracted subcircuit is copied as it stands and only renamed, so the
+# testbench instantiates it in place of the synthetic one.
+if {$option(-extracted) ne ""} {
+    set path $option(-extracted)
+    if {![file isfile $path]} {
+        puts stderr "no extracted netlist $path"
+        exit 1
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    regsub -all {\n[ \t]*\+} $text " " text
+    set lines [split [string trimright $text \n] \n]
+    set starts [lsearch -all -nocase -regexp $lines {^\s*\.subckt\s}]
+    set ends   [lsearch -all -nocase -regexp $lines {^\s*\.ends(?:\s|$)}]
+    if {[llength $starts] != 1 || [llength $ends] != 1 || [lindex $ends 0] < [lindex $starts 0]} {
+        puts stderr "$path: expected one flat subcircuit, found [llength $starts] .subckt and [llength $ends] .ends lines"
+        exit 1
+    }
+    set start [lindex $starts 0]
+    set end   [lindex $ends 0]
+    set header [regexp -all -inline {\S+} [lindex $lines $start]]
+    if {[lindex $header 1] ne "integrator" || [lrange $header 2 end] ne $ports} {
+        puts stderr "$path: expected .subckt integrator $ports"
+        exit 1
+    }
+    foreach line [concat [lrange $lines 0 [expr {$start - 1}]] [lrange $lines [expr {$end + 1}] end]] {
+        if {![regexp {^\s*(?:\*.*|\.end\s*)?$} $line]} {
+            puts stderr "$path: line outside the subcircuit: $line"
+            exit 1
+        }
+    }
+    set body [lrange $lines [expr {$start + 1}] [expr {$end - 1}]]
+
+    # kit devices and wiring capacitors
+    set mos_count [llength [lsearch -all -regexp $body {^[xX]\S*\s.*\ssky130_fd_pr__[np]fet_01v8(?:\s|$)}]]
+    set resistors [llength [lsearch -all -regexp $body {^[xX]\S*\s.*\ssky130_fd_pr__res_xhigh_po_\S+(?:\s|$)}]]
+    set tiles     [llength [lsearch -all -regexp $body {^[xX]\S*\s.*\ssky130_fd_pr__cap_mim_m3_1(?:\s|$)}]]
+    set wiring    [llength [lsearch -all -regexp $body {^[cC]}]]
+    if {$mos_count == 0} {
+        puts stderr "$path: no transistors in the subcircuit"
+        exit 1
+    }
+
+    set file [open [file join $option(-dir) integrator.spice] w]
+    puts $file "* timing_integrator: extracted from [file normalize $path], $mos_count transistors, $resistors kit resistors, $tiles MiM tiles, $wiring wiring capacitors"
+    puts $file ".subckt timing_integrator $ports"
+    puts $file [join $body \n]
+    puts $file ".ends timing_integrator"
+    close $file
+    puts "extracted [file normalize $path] transistors $mos_count resistors $resistors tiles $tiles capacitors $wiring"
+    exit 0
+}
 
 # ------------------------------------------------------------------------------
 # Leaf sizes
@@ -109,12 +301,10 @@ set dac_pmos_w   20
 set dac_l        0.15
 set cap1_tiles   30
 set dummy_tiles  42
-set dac_taps     6
 set r1_units     6
 set sense_units  2
 set dac_transistors  [expr {4 * $dac_taps}]
 set bias_transistors 10
-set seed 4057
 
 # ------------------------------------------------------------------------------
 # Device counts
@@ -338,14 +528,6 @@ foreach device $devices {
 # Integrator file
 # ------------------------------------------------------------------------------
 
-set ports {inp inn}
-foreach side {p n} {
-    for {set tap 1} {$tap <= $dac_taps} {incr tap} {
-        lappend ports d${side}$tap
-    }
-}
-lappend ports outp outn vcm iref vrefp vrefn vdd vss
-
 set mos_count [llength $devices]
 set resistors [llength [lsearch -all -regexp $lines " $segment_model l="]]
 set tiles [expr {2 * $cap1_tiles + $dummy_tiles}]
@@ -372,113 +554,6 @@ if {$option(-resistor) eq "linear"} {
 puts $file ".subckt timing_integrator $ports"
 puts $file [join $lines \n]
 puts $file ".ends timing_integrator"
-close $file
-
-# ------------------------------------------------------------------------------
-# Tap bits
-# ------------------------------------------------------------------------------
-
-# The bits come from a first-order model of the integrator driven by the bin-11
-# tone, deciding on the state after every pending tap has been applied. This
-# keeps the simulated differential output within a few tenths of a volt in spite
-# of the six-clock FIR, whereas an unshaped random pattern would walk it into a
-# rail. A small fixed-seed dither keeps the pattern from repeating.
-set period    250e-9
-set edge      2e-9
-set delay     5e-9
-set c1        0.3334
-set tone      [expr {2.0 * acos(-1) * 11 / 8192}]
-set amplitude 0.5
-expr {srand($seed + 1)}
-set state 0.0
-set bits {}
-for {set k 0} {$k < $dac_taps} {incr k} {
-    lappend bits [expr {$k % 2}]
-}
-for {set k 0} {$k < $clocks} {incr k} {
-    set dither [expr {0.1 * (rand() - 0.5)}]
-    set bit [expr {$state + $dither > 0 ? 0 : 1}]
-    set input [expr {$amplitude * sin($tone * $k)}]
-    set state [expr {$state - $c1 * ($input + 1.0 - 2.0 * $bit)}]
-    lappend bits $bit
-}
-
-# Tap t at clock k holds the bit decided t-1 clocks earlier. Edges start 5 ns
-# after the clock. With trnoise the clock moves half a period later, because
-# the noise grid of trnoise is fixed at multiples of its step from zero.
-set offset [expr {$option(-input) eq "trnoise" ? $period / 2 : 0.0}]
-set file [open [file join $option(-dir) stimulus.spice] w]
-puts $file "* tap bits for $clocks clocks, first clock at $offset s"
-puts $file ".csparam offset=$offset"
-foreach side {p n} {
-    for {set tap 1} {$tap <= $dac_taps} {incr tap} {
-        set points {}
-        set level ""
-        for {set k 0} {$k < $clocks} {incr k} {
-            set bit [lindex $bits [expr {$dac_taps + $k - $tap + 1}]]
-            if {$side eq "n"} {
-                set bit [expr {1 - $bit}]
-            }
-            set value [expr {$bit ? 1.2 : 0.0}]
-            if {$level eq ""} {
-                lappend points 0 $value
-            } elseif {$value != $level} {
-                set start [expr {$offset + $k * $period + $delay}]
-                lappend points [format %.9e $start] $level [format %.9e [expr {$start + $edge}]] $value
-            }
-            set level $value
-        }
-        puts $file "vbit_${side}$tap d${side}$tap 0 pwl("
-        foreach {time value} $points {
-            puts $file "+ $time $value"
-        }
-        puts $file "+ )"
-    }
-}
-
-# ------------------------------------------------------------------------------
-# Input noise
-# ------------------------------------------------------------------------------
-
-# White noise on each input with linear steps between Gaussian samples, one
-# every 62.5 ns (fine) or one a clock at mid-clock (clock, trnoise). The rms
-# goes with the square root of the sample rate, so that every form has the
-# in-band density of 0.17 mV rms at 62.5 ns.
-set noise_step [expr {$option(-input) eq "fine" ? $period / 4 : $period}]
-set noise_rms  [expr {0.17e-3 * sqrt(62.5e-9 / $noise_step)}]
-expr {srand($seed + 2)}
-foreach side {p n} {
-    switch -- $option(-input) {
-        quiet {
-            puts $file "vnoise_$side in$side tone_$side 0"
-            continue
-        }
-        trnoise {
-            puts $file [format "vnoise_$side in$side tone_$side dc 0 trnoise(%.4e %.4e 0 0)" \
-                $noise_rms $noise_step]
-            continue
-        }
-        fine {
-            set times {}
-            for {set k 0} {$k <= 4 * $clocks} {incr k} {
-                lappend times [expr {$k * $noise_step}]
-            }
-        }
-        clock {
-            set times 0
-            for {set k 0} {$k < $clocks} {incr k} {
-                lappend times [expr {($k + 0.5) * $period}]
-            }
-        }
-    }
-    puts $file "vnoise_$side in$side tone_$side pwl("
-    foreach time $times {
-        set radius [expr {sqrt(-2.0 * log(1.0 - rand()))}]
-        set value [expr {$noise_rms * $radius * cos(2.0 * acos(-1) * rand())}]
-        puts $file [format "+ %.9e %.4e" $time $value]
-    }
-    puts $file "+ )"
-}
 close $file
 
 puts "transistors $mos_count dummies $dummies per_side $per_side resistors $resistors tiles $tiles parasitics $count"

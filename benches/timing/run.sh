@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# run.sh : timed transients of the synthetic integrator
+# run.sh : timed transients of the first integrator
 # ------------------------------------------------------------------------------
 set -u
 
@@ -12,9 +12,10 @@ short=64
 full=8700
 jobs=2
 step_limit=6.25e-9
+extracted=$root/build/extracted/integrator.spice
 
 usage() {
-    echo "usage: benches/timing/run.sh [--clocks K] [--short K] [--jobs J] [N:CORNER[:kit|linear[:fine|clock|trnoise|quiet[:free|limited]]] ...]" >&2
+    echo "usage: benches/timing/run.sh [--clocks K] [--short K] [--jobs J] [--extracted NETLIST] [N|x:CORNER[:kit|linear[:fine|clock|trnoise|quiet[:free|limited]]] ...]" >&2
     exit 2
 }
 
@@ -23,6 +24,7 @@ while [ $# -gt 0 ]; do
         --clocks) clocks=${2:-}; shift 2 ;;
         --short)  short=${2:-};  shift 2 ;;
         --jobs)   jobs=${2:-};   shift 2 ;;
+        --extracted) extracted=${2:-}; shift 2 ;;
         -h|--help) usage ;;
         --*) usage ;;
         *) break ;;
@@ -60,7 +62,7 @@ folder() {
 
 run_one() {
     local transistors=$1 corner=$2 resistor=$3 input=$4 step=$5 length=$6
-    local dir max_step=0 offset
+    local dir max_step=0 offset integrator probes
     dir=$(folder "$@")
     rm -rf "$dir"
     mkdir -p "$dir"
@@ -72,10 +74,20 @@ run_one() {
         echo ".csparam max_step=$max_step"
     } >"$dir/header.spice"
 
+    # x stands for the extracted netlist, whose OTA nets carry the xota_ prefix
+    if [ "$transistors" = x ]; then
+        integrator=(-extracted "$extracted")
+        probes="xdut.xota_vbn xdut.xota_vbp xdut.vgp xdut.vgn"
+    else
+        integrator=(-transistors "$transistors")
+        probes="xdut.vbn xdut.vbp xdut.vgp xdut.vgn"
+    fi
+
     # trnoise is given a seed, but its draws in ngspice 45 differ from run to
     # run all the same
     printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=4059\n' >"$dir/.spiceinit"
-    if ! tclsh "$here/netlist.tcl" -transistors "$transistors" -clocks "$length" \
+    printf 'set vbn_probe=%s\nset vbp_probe=%s\nset vgp_probe=%s\nset vgn_probe=%s\n' $probes >>"$dir/.spiceinit"
+    if ! tclsh "$here/netlist.tcl" "${integrator[@]}" -clocks "$length" \
         -dir "$dir" -resistor "$resistor" -input "$input" >"$dir/netlist.txt" 2>&1; then
         echo "run.sh: netlist.tcl failed for $dir" >&2
         return 1
@@ -101,10 +113,14 @@ for entry in "${cases[@]}"; do
     resistor=${resistor:-kit}
     input=${input:-clock}
     step=${step:-free}
-    [[ $transistors =~ ^[0-9]+$ ]] && [[ $corner =~ ^(tt|ss|ff)$ ]] && [ -z "${extra:-}" ] \
+    [[ $transistors =~ ^([0-9]+|x)$ ]] && [[ $corner =~ ^(tt|ss|ff)$ ]] && [ -z "${extra:-}" ] \
         && [[ $resistor =~ ^(kit|linear)$ ]] && [[ $input =~ ^(fine|clock|trnoise|quiet)$ ]] \
         && [[ $step =~ ^(free|limited)$ ]] \
         || { echo "run.sh: bad case $entry" >&2; usage; }
+    if [ "$transistors" = x ]; then
+        [ "$resistor" = kit ] || { echo "run.sh: the extracted netlist holds kit resistors only ($entry)" >&2; exit 2; }
+        [ -f "$extracted" ] || { echo "run.sh: no extracted netlist $extracted" >&2; exit 1; }
+    fi
     plan+=("$transistors $corner $resistor $input $step")
 done
 

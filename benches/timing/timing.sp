@@ -1,8 +1,10 @@
-* timing.sp : transient cost of the synthetic first integrator
+* timing.sp : transient cost of the first integrator
 * ------------------------------------------------------------------------------
 * The run folder holds header.spice (model corner, clock count and maximum
 * step), integrator.spice and stimulus.spice (tap bits, input noise and the
-* time of the first clock), written by run.sh and netlist.tcl.
+* time of the first clock), written by run.sh and netlist.tcl. Its .spiceinit
+* names the bias and gate nets of the synthetic or the extracted integrator
+* (vbn_probe, vbp_probe, vgp_probe, vgn_probe).
 
 .include header.spice
 .include integrator.spice
@@ -47,7 +49,7 @@ rload_n outn vcm 200k
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.vbn) v(xdut.vbp) v(xdut.vgp) v(xdut.vgn) i(vdd) i(vrefp)
+save v(outp) v(outn) v($vbn_probe) v($vbp_probe) v($vgp_probe) v($vgn_probe) i(vdd) i(vrefp)
 let stop_time = offset + clocks * 250n
 let settle_time = stop_time / 2
 echo "max_step $&max_step offset $&offset"
@@ -70,12 +72,12 @@ meas tran diff_max   max output   from=$&settle_time to=$&stop_time
 meas tran diff_min   min output   from=$&settle_time to=$&stop_time
 meas tran common_max max common   from=$&settle_time to=$&stop_time
 meas tran common_min min common   from=$&settle_time to=$&stop_time
-meas tran vbn_mean   avg v(xdut.vbn) from=$&settle_time to=$&stop_time
-meas tran vbp_mean   avg v(xdut.vbp) from=$&settle_time to=$&stop_time
+meas tran vbn_mean   avg v($vbn_probe) from=$&settle_time to=$&stop_time
+meas tran vbp_mean   avg v($vbp_probe) from=$&settle_time to=$&stop_time
 let final_time = time[length(time) - 1]
 echo "final_time $&final_time stop_time $&stop_time"
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt output common v(xdut.vbn) v(xdut.vbp)
+wrdata waves.txt output common v($vbn_probe) v($vbp_probe)
 .endc
 .end
