@@ -387,3 +387,69 @@ fewer points near an instant than the limited step does. Interpolating the
 values by up to 0.11 mV at tt and 0.13 mV at ss (a scratch script on waves.txt
 of both runs), so about a third of the 0.39 mV may be interpolation and not
 error of the solution.
+
+### 8.7 Extracted integrator
+
+The extracted integrator was timed with the bench and the layout sources of
+commit 2dbd0ae. The netlist comes from `make build` and
+`signoff extract signoff/integrator.toml integrator`, and the case form
+`x:CORNER` of run.sh runs it in place of the synthetic netlist, renamed to
+timing_integrator. Stimulus, supplies, loads and control are those of the free
+cases of section 8.3 with one noise sample a clock, and the probes read the
+extracted nets xota_vbn and xota_vbp. The contents of the netlist are listed
+below. The first three rows are counted by benches/ota_sweep/instances.tcl,
+and the equations are those of the ngspice log.
+
+| Part | Count |
+|---|---|
+| Transistor instances | 77, against the cap of 90 |
+| Kit resistor devices | 32, against the cap of 32 |
+| MiM tiles | 120 (30 for each cap1, 4 between xota_xp and xota_xn, 56 tied to vss) |
+| Wiring capacitors | 724, 6.31 pF in all |
+| Floating wiring nets | 58, each tied to ground by 1e15 Ohm in the extracted file |
+| Circuit equations | 575 |
+
+The netlist was copied to build/runs/timing_extracted before the runs, so that
+a later extraction could not change it between two runs. The two repeats ran
+one after the other, with K = 1 and then K = 2, one thread for each run and two
+runs at a time (load average below 2 on 8 cores):
+
+```
+TIMING_RUNS=build/runs/timing_extracted/repeatK bash benches/timing/run.sh --extracted build/runs/timing_extracted/integrator.spice x:tt x:ss x:ff
+```
+
+The slower repeat of each corner is listed below, with the full run of the
+other repeat in the last column. Points and CPU time are those of the
+256-clock run, and the iteration counts were the same in both repeats.
+
+| Corner | Slower repeat | CPU s | Points | Rejected | Iterations/clock | Points/clock | ms/it | Full run, min | Other repeat, min |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2 | 26.2 | 7000 |  759 | 95.9 | 24.4 | 1.072 | 15.3 | 13.3 |
+| ss | 2 | 26.6 | 7269 | 1007 | 96.7 | 24.4 | 1.076 | 15.4 | 13.1 |
+| ff | 1 | 25.9 | 6710 |  755 | 90.6 | 23.2 | 1.122 | 15.4 | 14.6 |
+
+The 8-minute bound does not hold on the extracted integrator. A full run takes
+13.1 to 15.4 minutes at every corner, although the netlist has 77 transistor
+instances, fewer than the cap of 90.
+
+A clock takes as many iterations as in the synthetic netlist, but an iteration
+costs 0.94 ms to 1.12 ms against 0.50 ms to 0.53 ms at N = 90. The count of
+equations is about the same (575 against 582), but the wiring capacitors
+couple nets across the block, and Sparse 1.3 factors the matrix with 4,216
+fill-in non-zeroes against 329. The factorization takes 8.1 s to 9.1 s of a
+256-clock run, about a third of the CPU time, and the device load about half.
+
+With `option klu` in the control block of a scratch copy of timing.sp, the same
+runs took 12.2 s to 13.0 s at the same iteration counts, and their outputs at
+the clock instants agree with those of Sparse 1.3 within 0.1 uV. A full run then
+takes 6.9 to 7.4 minutes in two repeats, 0.50 ms to 0.53 ms an iteration. This
+is within 8 minutes but leaves no room for the 25 % spread of the machine.
+
+The operating point over the second half of the 256-clock runs is listed below.
+It was the same in both repeats.
+
+| Corner | Supply current | vrefp current | Differential output | Output common mode | vbn | vbp |
+|---|---|---|---|---|---|---|
+| tt | 31.64 uA | 9.51 uA | -0.659 V to -0.356 V | 0.448 V to 0.456 V | 0.239 V | 0.966 V |
+| ss | 30.40 uA | 9.38 uA | -0.678 V to -0.386 V | 0.455 V to 0.460 V | 0.282 V | 0.924 V |
+| ff | 32.64 uA | 9.47 uA | -0.645 V to -0.336 V | 0.444 V to 0.457 V | 0.191 V | 1.011 V |
