@@ -40,3 +40,16 @@ run_case integrator_rings pass --says "PASS rings: integrator: 77 devices listed
     bash checks/rings.sh --dir build/blocks --netlist build/blocks/integrator.spice --gds "$integrator_tmp/gds" integrator
 run_case integrator_centroid_r1 pass --says "PASS centroid: integrator" -- \
     centroid integrator build/blocks:build/tilers:build/leaves "inp inn" "$integrator_tmp/centroid"
+
+# extracted counts against the caps of 90 transistors and 32 kit resistors
+integrator_count_extracted() {
+    signoff extract signoff/integrator.toml integrator || return 2
+    tclsh benches/ota_sweep/instances.tcl build/extracted/integrator.spice integrator 0 90 || return 1
+    local resistors
+    resistors=$(tclsh benches/ota_sweep/instances.tcl build/extracted/integrator.spice integrator \
+        | sed -n 's/^integrator_resistors = //p')
+    [[ $resistors =~ ^[0-9]+$ ]] || { echo "no resistor count"; return 1; }
+    [ "$resistors" -le 32 ] || { echo "$resistors kit resistors, above the cap of 32"; return 1; }
+    echo "$resistors kit resistors within the cap of 32"
+}
+run_case integrator_count_extracted pass --says "32 kit resistors within the cap of 32" -- integrator_count_extracted
