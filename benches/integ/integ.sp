@@ -45,6 +45,11 @@ cload_n outn vcm 6p
 rload_p outp vcm 200k
 rload_n outn vcm 200k
 
+* The operating point starts at the output common mode. Without it, the
+* midpoint of a sense chain is singular at the first iteration at ss with
+* high resistors, and the kit resistor's body term overflows in gmin stepping.
+.nodeset v(outp)=0.45 v(outn)=0.45
+
 * ------------------------------------------------------------------------------
 * Control
 * ------------------------------------------------------------------------------
