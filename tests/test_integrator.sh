@@ -53,3 +53,29 @@ integrator_count_extracted() {
     echo "$resistors kit resistors within the cap of 32"
 }
 run_case integrator_count_extracted pass --says "32 kit resistors within the cap of 32" -- integrator_count_extracted
+
+# ------------------------------------------------------------------------------
+# CMFB margin at the p-wells
+# ------------------------------------------------------------------------------
+
+at_least() {  # file figure count bound
+    local line least
+    line=$(least_figure "$1" "$2" "$3") || { echo "$line"; return 2; }
+    least=${line##* }
+    echo "$line, bound $4"
+    awk -v least="$least" -v bound="$4" 'BEGIN { exit !(least >= bound) }'
+}
+cm_cases=tests/cases/cm_loop
+run_case cm_margin_reader_good pass --says "cmfb_pm_deg least 45.1" -- at_least $cm_cases/five.txt cmfb_pm_deg 5 45
+run_case cm_margin_reader_low fail --says "least 44.9" -- at_least $cm_cases/one_low.txt cmfb_pm_deg 5 45
+run_case cm_margin_reader_low_first fail --says "least 44.9" -- at_least $cm_cases/one_low_first.txt cmfb_pm_deg 5 45
+run_case cm_margin_reader_garbled fail --says "not a number" -- at_least $cm_cases/garbled.txt cmfb_pm_deg 5 45
+run_case cm_margin_reader_four fail --says "4 of 5 corners" -- at_least $cm_cases/four.txt cmfb_pm_deg 5 45
+run_case cm_margin_reader_missing fail -- at_least $cm_cases/none.txt cmfb_pm_deg 5 45
+
+# the extracted integrator at five corners; a listed miss (doc/integrator.md section 5)
+integrator_cmfb_margin() {
+    signoff sim signoff/integrator.toml cm_loop >"$integrator_tmp/cm_loop.txt" 2>&1 || return 2
+    at_least "$integrator_tmp/cm_loop.txt" cmfb_pm_deg 5 45
+}
+run_case integrator_cmfb_margin pass --says "bound 45" -- integrator_cmfb_margin
