@@ -36,23 +36,3 @@ centroid() {  # cell path nets run_dir
 }
 
 
-# least value of a figure over the corner lines that signoff sim prints; fails
-# on a value that is no number and when fewer than count corners print it
-least_figure() {  # file figure count
-    awk -v figure="$2" -v count="$3" '
-        /^[a-z_]+ [a-z_]+: / {
-            n = split($0, parts, /, |: /)
-            for (i = 2; i <= n; i++) {
-                if (index(parts[i], figure "=") != 1) continue
-                value = substr(parts[i], length(figure) + 2)
-                if (value !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) { print "not a number: " parts[i]; bad = 1; exit 1 }
-                found++
-                if (found == 1 || value + 0 < least) least = value + 0
-            }
-        }
-        END {
-            if (bad) exit 1
-            if (found < count) { print figure ": " found " of " count " corners"; exit 1 }
-            print figure " least " least
-        }' "$1"
-}

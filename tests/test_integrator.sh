@@ -59,16 +59,12 @@ run_case integrator_count_extracted pass --says "32 kit resistors within the cap
 # ------------------------------------------------------------------------------
 
 at_least() {  # file figure count bound
-    local line least
-    line=$(least_figure "$1" "$2" "$3") || { echo "$line"; return 2; }
-    least=${line##* }
-    echo "$line, bound $4"
-    awk -v least="$least" -v bound="$4" 'BEGIN { exit !(least >= bound) }'
+    bash checks/figure_window.sh "$1" "$2" "$3" "$4" -
 }
 cm_cases=tests/cases/cm_loop
-run_case cm_margin_reader_good pass --says "cmfb_pm_deg least 45.1" -- at_least $cm_cases/five.txt cmfb_pm_deg 5 45
-run_case cm_margin_reader_low fail --says "least 44.9" -- at_least $cm_cases/one_low.txt cmfb_pm_deg 5 45
-run_case cm_margin_reader_low_first fail --says "least 44.9" -- at_least $cm_cases/one_low_first.txt cmfb_pm_deg 5 45
+run_case cm_margin_reader_good pass --says "cmfb_pm_deg least 45.1 at ff_rclow" -- at_least $cm_cases/five.txt cmfb_pm_deg 5 45
+run_case cm_margin_reader_low fail --says "cmfb_pm_deg 44.9 below 45" -- at_least $cm_cases/one_low.txt cmfb_pm_deg 5 45
+run_case cm_margin_reader_low_first fail --says "cmfb_pm_deg 44.9 below 45" -- at_least $cm_cases/one_low_first.txt cmfb_pm_deg 5 45
 run_case cm_margin_reader_garbled fail --says "not a number" -- at_least $cm_cases/garbled.txt cmfb_pm_deg 5 45
 run_case cm_margin_reader_four fail --says "4 of 5 corners" -- at_least $cm_cases/four.txt cmfb_pm_deg 5 45
 run_case cm_margin_reader_missing fail -- at_least $cm_cases/none.txt cmfb_pm_deg 5 45
@@ -78,4 +74,15 @@ integrator_cmfb_margin() {
     signoff sim signoff/integrator.toml cm_loop >"$integrator_tmp/cm_loop.txt" 2>&1 || return 2
     at_least "$integrator_tmp/cm_loop.txt" cmfb_pm_deg 5 45
 }
-run_case integrator_cmfb_margin pass --says "bound 45" -- integrator_cmfb_margin
+run_case integrator_cmfb_margin pass --says "PASS window: cmfb_pm_deg" -- integrator_cmfb_margin
+
+# window reader, both bounds and both orders of the extremes
+window=checks/figure_window.sh
+run_case window_inside pass --says "PASS window: cm_pm_deg within 60 to 123" -- bash $window $cm_cases/five.txt cm_pm_deg 5 60 123
+run_case window_just_below fail --says "cm_pm_deg 60.988 below 61" -- bash $window $cm_cases/five.txt cm_pm_deg 5 61 123
+run_case window_just_above fail --says "cm_pm_deg 122.37 above 122.3" -- bash $window $cm_cases/five.txt cm_pm_deg 5 60 122.3
+run_case window_greatest_last fail --says "kick_settle_us 0.93223 above 0.9" -- bash $window $cm_cases/five.txt kick_settle_us 5 - 0.9
+run_case window_greatest_first fail --says "kick_settle_us 0.93223 above 0.9" -- bash $window $cm_cases/one_low_first.txt kick_settle_us 5 - 0.9
+run_case window_bad_bound fail --says "is no number" -- bash $window $cm_cases/five.txt cm_pm_deg 5 low 123
+run_case window_bad_count fail --says "COUNT must be a whole number" -- bash $window $cm_cases/five.txt cm_pm_deg five 60 123
+run_case window_no_figure fail --says "0 of 5 corners" -- bash $window $cm_cases/five.txt fu_khz 5 150 300
