@@ -21,8 +21,11 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - Common-mode loop through cap1 is positive feedback
      - cm_loop bench (loop gain through cap1 with a Tian probe, 50 mV kick)
        and startup bench, five corners, schematic then extracted
-     - OTA alone: gmcm / gmff is -0.51 at five corners on the schematic
-       (ota_op, doc/ota.md section 5); cm_loop and startup not yet built
+     - closed: the loop through cap1 is negative with 61 deg to 103 deg of
+       margin on the extracted integrator at five corners, the 50 mV kick
+       settles in 1.2 us at most, and start-up holds every bound (cm_loop,
+       startup, doc/integrator.md sections 5 and 6); the CMFB loop alone keeps
+       28 deg to 45 deg, a listed miss (integrator_cmfb_margin)
    * - R2
      - Feedforward current too low for GBW and phase margin
      - ota_ac on the schematic with the feedforward current swept from 2 uA
@@ -35,8 +38,10 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - Modulator run on the extracted integrator cannot finish within CI
      - timing calibration of a synthetic netlist (doc/sim_budget.md), then a
        timed 256-clock run of the extracted integrator at tt
-     - long-unit plan timed (doc/sim_budget.md section 8), cap set to 90
-       transistors and 32 resistor devices; the extracted run is open
+     - held: the extracted integrator (77 transistors, 32 resistors) would
+       take 13.1 to 15.4 minutes a full run with the default solver and 6.9
+       to 7.4 minutes with KLU, without room for the 25 % spread
+       (doc/sim_budget.md section 8.7)
    * - R4
      - Current budget undercounts; forward-only bias cannot lower the current
      - sizing check of the device study (doc/devices.md sections 6 and 7),
@@ -71,7 +76,10 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - Halved cap1 can be absorbed by the one-bit quantiser
      - c1 sweep of the loop script from 0.5 to 2.5 with the swing limit;
        modulator bench on the patched copy
-     - not yet built
+     - goals hold fu_khz between 150 kHz and 300 kHz (158.9 kHz to
+       273.7 kHz extracted); the fault cap1_halved_fu_goal runs the window
+       check on the patched copy (doc/integrator.md section 9); the c1 sweep
+       and the SNDR entry are open
    * - R9
      - Own deep n-well rule passes on its own planted fault
      - own guard-ring and deep n-well rule (checks/rings.lydrc) on the
@@ -117,16 +125,17 @@ signoff/pending until that test has run in full.
        twice, against the 6.25 ns reference (doc/sim_budget.md section 8),
        then a timed 256-clock run of the extracted integrator
      - held: N = 120 takes 8.6 to 9.0 minutes on the slower repeat; the cap
-       is set to 90 transistors (7.7 minutes at ss); the extracted run is
-       open
+       is set to 90 transistors (7.7 minutes at ss); the extracted
+       integrator needs 15.4 minutes on the slower repeat, 7.4 minutes with
+       KLU (doc/sim_budget.md section 8.7)
    * - R14
      - Dummy fingers would break the transistor cap
      - transistor-instance count of the extracted OTA and integrator,
        printed with their datasheets, against the cap
-     - extracted OTA: 53 transistors, 77 with the DAC drivers, against the
-       cap of 90, and 6 kit resistors (doc/ota.md section 9, test
-       ota_count_extracted); the end dummies are poly stripes; the
-       integrator's count is open
+     - closed: the extracted integrator holds 77 transistors (53 in the
+       OTA) against the cap of 90 and 32 kit resistors against 32
+       (doc/integrator.md section 3, tests ota_count_extracted and
+       integrator_count_extracted); the end dummies are poly stripes
    * - R15
      - A multiplier on a kit passive is silently dropped
      - ``make arrays`` simulates R1, every tap, the sense resistors and cap1
@@ -148,9 +157,9 @@ signoff/pending until that test has run in full.
      - terminal order of the p and n units in the extracted DAC array
        (res_dac_reversed of ``make arrays``), then thd_db of the integ bench
        at tt
-     - terminal order checked: every unit has r0 on its _0 port and r1, the
-       terminal that the substrate term reads, on the virtual-ground side;
-       thd_db is open
+     - closed: every unit has r0 on its _0 port and r1, the terminal that
+       the substrate term reads, on the virtual-ground side; thd_db at tt is
+       -67.4 dB on the extracted integrator (doc/integrator.md section 7)
 
 3. Cases of the second review
 =============================
@@ -178,14 +187,14 @@ The cases that held are listed below.
      - yes
      - [[goal]] bounds for cm_loop and startup at five corners
        (doc/benches.md section 2)
-     - benches not built; rows ``unbuilt:bench:cm_loop``,
-       ``unbuilt:bench:startup`` and ``unbuilt:review:R1``
+     - entered as stretch rows with goals, met at five corners on the
+       extracted integrator (doc/integrator.md sections 5 and 6)
    * - 3. Integrator benches do not carry the specified output load
      - yes
      - 6 pF in parallel with 200 kOhm from each output to vcm on every
        integrator bench (doc/benches.md section 1)
-     - benches not built; rows of cm_loop, startup, integ, noise and
-       modulator_short
+     - carried by cm_loop, startup and integ; the noise and modulator
+       benches are not built
 
 Case 1 was run on a synthetic netlist with the planned counts of every device
 kind. With the 378 short kit segments of the first plan a run took 150 to 220

@@ -21,7 +21,7 @@ project builds.
 | `make study` | device study at tt, ss and ff (doc/devices.md sections 1 to 7) |
 | `make passives` | resistor segments, MiM tile and DAC driver figures (doc/devices.md sections 8 to 10) |
 | `make arrays` | extracted resistor and cap1 arrays against their design values and kit device counts (doc/tilers.md section 4) |
-| `make blocks` | OTA schematic and layout from the tiler instances (doc/ota.md section 9) |
+| `make blocks` | OTA and integrator schematics and layouts from the tiler instances (doc/ota.md section 9, doc/integrator.md section 2) |
 | `make ota` | OTA benches on the schematic at five corners, feedforward sweep, quarter-W copy and transistor count (doc/ota.md) |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that the
@@ -37,7 +37,7 @@ The folders are listed below.
 |---|---|
 | leaves/ | leaf cells: Tcl drawing scripts, the .mag and .spice they write |
 | tilers/ | Tcl tilers that build matched devices and rings from the leaves |
-| blocks/ | block schematics and layout generators built on tiler instances (the OTA) |
+| blocks/ | block schematics and layout generators built on tiler instances (the OTA and the integrator) |
 | benches/ | ngspice decks and their run scripts |
 | checks/ | own checks that the sign-off command does not make |
 | signoff/ | sign-off configuration, locked limits and the open items |

@@ -66,3 +66,22 @@ The faults of the sign-off configuration are listed below, as judged by
 | dnw_removed_lvs | lvs of pair_dnw_cc | not caught: Magic names the merged p-well and substrate net b after its label, and lvs still matches; listed in signoff/pending |
 | guard_ring_spacing_cut | drc of pair_n_id | caught (difftap.3, 0.27 um) |
 | mim_tile_opened | lvs of mim_cap1 | caught |
+
+## 3. Window of a bench figure
+
+checks/figure_window.sh reads the corner lines that `signoff sim` prints
+("integ tt: fu_khz=205.52, ...") and checks that one figure lies within a
+window at every corner. It prints the least and the greatest value with their
+corners, and fails on a value that is no number, on fewer corners than asked,
+on an unreadable file and on a bound that is no number.
+
+    bash checks/figure_window.sh FILE FIGURE COUNT LOW HIGH
+
+checks/fu_window.sh runs the integ bench on the extracted integrator at the
+five corners and applies the window of 150 kHz to 300 kHz to fu_khz, the
+window of the goals on spec.integ_fu_low and spec.integ_fu_high. It stands in
+for those goals in the fault cap1_halved_fu_goal, because signoff takes no
+fault on a goal. The same reader gives the CMFB margin case
+integrator_cmfb_margin (doc/integrator.md section 5). The cases of
+tests/test_integrator.sh put a value just past each bound, the extreme first
+and last in the file, a garbled value, a missing figure and a missing file.
