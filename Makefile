@@ -78,7 +78,7 @@ OTA_PARTS    := $(foreach entry,$(OTA_INSTANCES),$(TILE_BUILD)/$(word 1,$(subst 
                 $(TILE_BUILD)/res_sense.spice
 INTEGRATOR_PARTS := $(addprefix $(TILE_BUILD)/,$(addsuffix .spice,mim_cap1 res_dac dac_n dac_p))
 
-.PHONY: all build leaves tilers blocks signoff test study passives arrays ota FORCE $(LEAVES) $(INSTANCE_NAMES)
+.PHONY: all build leaves tilers blocks signoff test study passives arrays ota model FORCE $(LEAVES) $(INSTANCE_NAMES)
 
 all: build signoff
 
@@ -185,6 +185,12 @@ ota: build
 	signoff sim $(SIGNOFF_CFG) ota_noise --schematic
 	bash benches/ota_sweep/run.sh $(BUILD)/ota_sweep
 	tclsh benches/ota_sweep/instances.tcl $(BLOCK_BUILD)/ota.spice ota 24 90
+
+# ------------------------------------------------------------------------------
+# Loop synthesis: the table against the reference and the bench constants
+# ------------------------------------------------------------------------------
+model:
+	python3 model/loop.py --constants benches/modulator/loop_constants.inc
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

@@ -1,0 +1,83 @@
+# ------------------------------------------------------------------------------
+# simulate.py : DT and FIR-DAC loop simulation, SQNR
+# ------------------------------------------------------------------------------
+
+import numpy as np
+from scipy.linalg import expm
+
+from synthesis import ciff_matrices, ct_matrices, SynthesisError
+
+
+def tone(points, osr, bin_index, amplitude):
+    n = np.arange(points)
+    return amplitude * np.sin(2.0 * np.pi * bin_index * n / points)
+
+
+def simulate_dt(a_coeffs, g, u, swing=None):
+    """DT CIFF modulator with a one-bit quantiser; returns bits and the
+    largest state of each integrator."""
+    a_mat, b_vec = ciff_matrices(g)
+    x = np.zeros(3)
+    bits = np.empty(len(u))
+    peak = np.zeros(3)
+    for n, sample in enumerate(u):
+        y = float(np.dot(a_coeffs, x))
+        v = 1.0 if y >= 0.0 else -1.0
+        bits[n] = v
+        x = a_mat @ x + b_vec * (sample - v)
+        if swing is not None:
+            x = np.clip(x, -swing, swing)
+        peak = np.maximum(peak, np.abs(x))
+    return bits, peak
+
+
+def clock_map(g, c):
+    """State map over one clock of the CT loop with a constant input:
+    x(n+1) = phi x(n) + gamma w(n)."""
+    a, b = ct_matrices(g, c)
+    big = np.zeros((4, 4))
+    big[:3, :3] = a
+    big[:3, 3] = b
+    e = expm(big)
+    return e[:3, :3], e[:3, 3]
+
+
+def simulate_fir(a_coeffs, g, cc, taps, u, c=(1.0, 1.0, 1.0), swing=None):
+    """CT CIFF loop with an M-tap FIR DAC of equal weights and the direct
+    compensation path Cc1 .. Cc(M-1) around the quantiser. The input is held
+    over each clock. Returns bits and the largest state of each integrator."""
+    if len(cc) != taps - 1:
+        raise SynthesisError(f"{taps} taps need {taps - 1} compensation coefficients, found {len(cc)}")
+    phi, gamma = clock_map(g, c)
+    x = np.zeros(3)
+    history = np.zeros(taps)
+    bits = np.empty(len(u))
+    peak = np.zeros(3)
+    for n, sample in enumerate(u):
+        # the DAC enters the loop filter negated, and so does the direct path
+        y = float(np.dot(a_coeffs, x)) - float(np.dot(cc, history[:taps - 1]))
+        v = 1.0 if y >= 0.0 else -1.0
+        bits[n] = v
+        history = np.roll(history, 1)
+        history[0] = v
+        dac = history.mean()
+        x = phi @ x + gamma * (sample - dac)
+        if swing is not None:
+            x = np.clip(x, -swing, swing)
+        peak = np.maximum(peak, np.abs(x))
+    return bits, peak
+
+
+def sqnr(bits, osr, bin_index, guard=2):
+    """SQNR in dB and the in-band noise power relative to a full-scale
+    sine, from a Hann-windowed FFT of the whole record."""
+    points = len(bits)
+    window = np.hanning(points)
+    spectrum = np.abs(np.fft.rfft(bits * window)) ** 2
+    band = int(points / (2 * osr))
+    signal_bins = range(bin_index - guard, bin_index + guard + 1)
+    signal = sum(spectrum[k] for k in signal_bins)
+    noise = sum(spectrum[k] for k in range(1, band + 1) if k not in signal_bins)
+    if noise <= 0.0 or signal <= 0.0:
+        raise SynthesisError("the spectrum holds no signal or no noise in the band")
+    return 10.0 * np.log10(signal / noise), noise / signal
