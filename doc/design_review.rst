@@ -79,7 +79,9 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - goals hold fu_khz between 150 kHz and 300 kHz (158.9 kHz to
        273.7 kHz extracted); the fault cap1_halved_fu_goal runs the window
        check on the patched copy (doc/integrator.md section 9); the c1 sweep
-       and the SNDR entry are open
+       of ``make model`` gives 36.9 dB at the patch's c1 (doc/loop.md section
+       6), so the SNDR entry, which waits for the modulator bench, is
+       expected to be caught
    * - R9
      - Own deep n-well rule passes on its own planted fault
      - own guard-ring and deep n-well rule (checks/rings.lydrc) on the

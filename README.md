@@ -22,6 +22,7 @@ project builds.
 | `make passives` | resistor segments, MiM tile and DAC driver figures (doc/devices.md sections 8 to 10) |
 | `make arrays` | extracted resistor and cap1 arrays against their design values and kit device counts (doc/tilers.md section 4) |
 | `make blocks` | OTA and integrator schematics and layouts from the tiler instances (doc/ota.md section 9, doc/integrator.md section 2) |
+| `make model` | loop synthesis against the reference and the modulator bench constants (doc/loop.md) |
 | `make ota` | OTA benches on the schematic at five corners, feedforward sweep, quarter-W copy and transistor count (doc/ota.md) |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that the
@@ -42,4 +43,5 @@ The folders are listed below.
 | checks/ | own checks that the sign-off command does not make |
 | signoff/ | sign-off configuration, locked limits and the open items |
 | doc/ | datasheets, device study and design review |
+| model/ | loop synthesis in Python (numpy, scipy) |
 | tests/ | test cases, fixtures and the test runner |
