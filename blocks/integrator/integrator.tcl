@@ -459,18 +459,7 @@ proc build_integrator {schematic block_dir tile_dir leaf_dir out_dir} {
         incr index
     }
 
-    # save
-    file mkdir $out_dir
-    property generator blocks/integrator/integrator.tcl
-    select top cell
-    box values 0 0 0 0
-    set mag [file join $out_dir integrator.mag]
-    save $mag
-    drop_use_paths $mag
-    select top cell
-    lassign [lmap v [box values] {expr {$v / 200.0}}] x1 y1 x2 y2
-    puts [format "integrator: %.2f um x %.2f um, %.0f um2, %d instances" [expr {$x2 - $x1}] \
-        [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}] [llength $expected]]
+    save_block integrator $out_dir blocks/integrator/integrator.tcl [llength $expected]
 }
 
 # ------------------------------------------------------------------------------

@@ -142,3 +142,23 @@ proc m2_run {x1 x2 y} {
     rect m2 [expr {$x1 - $route(m2_over)}] [expr {$y - $half}] [expr {$x2 + $route(m2_over)}] [expr {$y + $half}]
 }
 
+
+# ------------------------------------------------------------------------------
+# Saving
+# ------------------------------------------------------------------------------
+
+# Saves the edit cell as NAME.mag in out_dir, stamped with its generator,
+# and prints its size with the count of instances
+proc save_block {name out_dir generator instances} {
+    file mkdir $out_dir
+    property generator $generator
+    select top cell
+    box values 0 0 0 0
+    set mag [file join $out_dir $name.mag]
+    save $mag
+    drop_use_paths $mag
+    select top cell
+    lassign [lmap v [box values] {expr {$v / 200.0}}] x1 y1 x2 y2
+    puts [format "%s: %.2f um x %.2f um, %.0f um2, %d instances" $name [expr {$x2 - $x1}] \
+        [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}] $instances]
+}

@@ -301,18 +301,7 @@ proc build_ota {schematic tile_dir leaf_dir out_dir} {
         incr index
     }
 
-    # save
-    file mkdir $out_dir
-    property generator blocks/ota/ota.tcl
-    select top cell
-    box values 0 0 0 0
-    set mag [file join $out_dir ota.mag]
-    save $mag
-    drop_use_paths $mag
-    select top cell
-    lassign [lmap v [box values] {expr {$v / 200.0}}] x1 y1 x2 y2
-    puts [format "ota: %.2f um x %.2f um, %.0f um2, %d instances" [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
-        [expr {($x2 - $x1) * ($y2 - $y1)}] [llength $placed]]
+    save_block ota $out_dir blocks/ota/ota.tcl [llength $placed]
 }
 
 # Spacing between two instance kinds
