@@ -9,20 +9,11 @@ source [file join $here .. lib route.tcl]
 set script_name integrator.tcl
 
 # Routing sizes, um. Stubs and lanes run on metal3, tracks on metal4.
-set route(lane_w)      0.40
-set route(lane_edge)   0.80
-set route(lane_pitch)  0.80
 set route(column_edge) 0.40
 set route(escape_w)    0.30
 set route(via_step)    0.50
 set route(escape_up)   2.45
 set route(escape_down) -0.70
-set route(via1)        0.26
-set route(via1_pad)    0.32
-set route(via2)        0.28
-set route(via3)        0.32
-set route(m2_h)        0.32
-set route(m2_over)     0.30
 set route(track_w)     0.40
 set route(track_pitch) 1.00
 set route(channel_gap) 1.50

@@ -2,8 +2,17 @@
 # route.tcl : netlist readers and vias shared by the block generators
 # ------------------------------------------------------------------------------
 
-# Sizes come from the caller's route array: via1, via1_pad, via2, via3, m2_h
-# and m2_over, um.
+# Via and metal2 sizes shared by the generators, um. A script adds its own
+# lane, bus and track sizes to the same array.
+set route(lane_w)     0.40
+set route(lane_pitch) 0.80
+set route(lane_edge)  0.80
+set route(via1)       0.26
+set route(via1_pad)   0.32
+set route(via2)       0.28
+set route(via3)       0.32
+set route(m2_h)       0.32
+set route(m2_over)    0.30
 
 # ------------------------------------------------------------------------------
 # Inputs

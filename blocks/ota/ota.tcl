@@ -8,17 +8,8 @@ source [file join $here .. .. tilers lib common.tcl]
 source [file join $here .. lib route.tcl]
 set script_name ota.tcl
 
-# Routing sizes, um. Lanes run on metal3 over the instances, which hold no
+# Bus sizes, um. Lanes run on metal3 over the instances, which hold no
 # metal3, and end on metal4 buses below the instances.
-set route(lane_w)     0.40
-set route(lane_pitch) 0.80
-set route(lane_edge)  0.80
-set route(via1)       0.26
-set route(via1_pad)   0.32
-set route(via2)       0.28
-set route(via3)       0.32
-set route(m2_h)       0.32
-set route(m2_over)    0.30
 set route(bus_w)      0.40
 set route(bus_pitch)  1.00
 set route(bus_top)    1.20
