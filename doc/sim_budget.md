@@ -372,7 +372,8 @@ before it is used. A cap of 90 also lies below the 94 active devices
 that the review estimated for the OTA, the DAC drivers and the bias at ss
 (design review R14), so a layout with a dummy transistor at the end of every
 row does not fit it. The timed 256-clock run of the extracted integrator
-(finding R13) must confirm the cap on the real netlist.
+(finding R13, section 8.7) holds 77 transistors within the cap but does not
+confirm the time: its wiring capacitance doubles the cost of an iteration.
 
 ### 8.6 Hazards
 
