@@ -22,7 +22,7 @@ DAC_LEAVES   := nfet_short_unit nfet_short_dummy pfet_short_unit pfet_short_dumm
 LEAVES       := nfet_finger pfet_finger nfet_dnw_finger tap nfet_short pfet_short \
                 res_tap_segment res_sense_segment mim_tile ring_p_edge ring_p_corner ring_n_edge \
                 ring_n_corner nfet_unit nfet_unit_dummy pfet_unit pfet_unit_dummy res_tap_unit \
-                res_tap_dummy res_sense_unit res_sense_dummy mim_tile_dummy $(OTA_LEAVES) $(DAC_LEAVES)
+                res_tap_dummy res_sense_unit res_sense_dummy mim_tile_dummy mim_tile_ring $(OTA_LEAVES) $(DAC_LEAVES)
 LEAF_LIB     := $(wildcard leaves/lib/*.tcl)
 
 # OTA: core pairs, p side device a and n side device b; bias and CMFB
@@ -43,7 +43,7 @@ OTA_INSTANCES := ota_main_n:pair:nfet_dnw_first:centroid:2 \
                 ota_cmfb_tail:mirror:pfet_first:4/1:1 \
                 ota_cmfb_pair:pair:pfet_first:centroid:2 \
                 ota_cmfb_load:mirror:nfet_dnw:1/1:1 \
-                ota_c1:mim_array:2
+                ota_c1:mim_array:2:capacitor
 
 # DAC drivers: one pair for each tap, the p side device a and the n side b
 DAC_INSTANCES := dac_n:pair:nfet_short:interdigitated:1 \
@@ -61,7 +61,7 @@ INSTANCES    := ring_p_min:guard_ring:p:1:1 \
                 mirror_n_11:mirror:nfet:1/1:2 \
                 mirror_p_11:mirror:pfet:1/1:2 \
                 res_dac:resistor_array:dac:tap:6 \
-                res_sense:resistor_array:pair:sense:2 \
+                res_sense:resistor_array:pair:sense:2:series \
                 mim_cap1:mim_array:30 \
                 mim_small:mim_array:4 \
                 $(OTA_INSTANCES) \
@@ -71,7 +71,7 @@ INSTANCE_NAMES := $(foreach entry,$(INSTANCES),$(word 1,$(subst :, ,$(entry))))
 TILER_LIB    := $(wildcard tilers/lib/*.tcl)
 TILER_LEAVES := $(addprefix $(LEAF_BUILD)/,$(addsuffix .mag,ring_p_edge ring_p_corner ring_n_edge \
                 ring_n_corner nfet_unit nfet_unit_dummy pfet_unit pfet_unit_dummy res_tap_unit res_tap_dummy \
-                res_sense_unit res_sense_dummy mim_tile mim_tile_dummy $(OTA_LEAVES) $(DAC_LEAVES)))
+                res_sense_unit res_sense_dummy mim_tile mim_tile_dummy mim_tile_ring $(OTA_LEAVES) $(DAC_LEAVES)))
 
 BLOCK_BUILD  := $(BUILD)/blocks
 OTA_PARTS    := $(foreach entry,$(OTA_INSTANCES),$(TILE_BUILD)/$(word 1,$(subst :, ,$(entry))).spice) \

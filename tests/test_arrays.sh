@@ -18,6 +18,8 @@ run_case arrays_check_past_minus_limit fail --says "tap_p2_kohm" -- $arrays_chec
 run_case arrays_check_r1_off_taps fail --says "(six taps in parallel)  -1.7796 %" -- $arrays_check $arrays_cases/r1_off_taps.txt
 run_case arrays_check_cap1_past fail --says "cap1_n_pf" -- $arrays_check $arrays_cases/cap1_past_limit.txt
 run_case arrays_check_sense_past fail --says "sense_p_kohm" -- $arrays_check $arrays_cases/sense_past_limit.txt
+run_case arrays_check_end_past fail --says "sense_end_kohm" -- $arrays_check $arrays_cases/end_past_limit.txt
+run_case arrays_check_missing_end fail --says "missing figure sense_end_kohm" -- $arrays_check $arrays_cases/missing_end.txt
 run_case arrays_check_resistor_added fail --says "resistors_total" -- $arrays_check $arrays_cases/sense_resistor_added.txt
 run_case arrays_check_multiplier fail --says "res_dac_multipliers" -- $arrays_check $arrays_cases/multiplier.txt
 run_case arrays_check_reversed fail --says "res_dac_reversed" -- $arrays_check $arrays_cases/reversed_unit.txt
@@ -69,7 +71,32 @@ run_case arrays_res_unknown_mode fail --says "unknown mode" -- tile_refused resi
 run_case arrays_res_unknown_kind fail --says "unknown resistor kind" -- tile_refused resistor_array "$array_tiles/kind" build/leaves series r1 4 res_t
 run_case arrays_res_missing_leaf fail --says "missing leaf" -- tile_refused resistor_array "$array_tiles/leaf" "$array_tiles/no_leaves" series tap 4 res_t
 run_case arrays_res_arguments fail --says "usage" -- tile_refused resistor_array "$array_tiles/args" build/leaves series 4 res_t
+
+# end segments in series: the chain e and no dummy in the subcircuit
+tile_line() {  # line tiler out_dir leaf_dir args...
+    local line=$1 name=${*: -1}
+    shift
+    tile "$@" || return 1
+    grep -qxF -- "$line" "$2/$name.spice" || { echo "no line '$line' in $2/$name.spice"; return 1; }
+    if grep -q '^xdummy' "$2/$name.spice" && [[ $line != xdummy* ]]; then
+        echo "a dummy is left in $2/$name.spice"
+        return 1
+    fi
+    echo "line '$line' found"
+}
+run_case arrays_res_pair_series_ends pass --says "ends series" -- \
+    tile_line "xe_2 e_n1 e1 sub sky130_fd_pr__res_xhigh_po_0p69 l=79.27" resistor_array "$array_tiles/pe" build/leaves pair sense 2 series res_t
+run_case arrays_res_pair_dummy_ends pass --says "ends dummy" -- \
+    tile_line "xdummy_2 sub sub sub sky130_fd_pr__res_xhigh_po_0p69 l=79.27" resistor_array "$array_tiles/pd" build/leaves pair sense 2 dummy res_t
+run_case arrays_res_unknown_ends fail --says "unknown end kind" -- tile_refused resistor_array "$array_tiles/ends" build/leaves pair sense 2 loose res_t
+run_case arrays_res_arguments_many fail --says "usage" -- tile_refused resistor_array "$array_tiles/many" build/leaves pair sense 2 series extra res_t
 run_case arrays_mim_two pass --says "4 rows (ABBA) of 1" -- tile mim_array "$array_tiles/m2" build/leaves 2 mim_t
+run_case arrays_mim_ring_capacitor pass --says "14 ring capacitor tiles" -- \
+    tile_line "xring_14 rt rb sky130_fd_pr__cap_mim_m3_1 w=15.805 l=15.805" mim_array "$array_tiles/mr" build/leaves 2 capacitor mim_t
+run_case arrays_mim_ring_dummy pass --says "14 dummy tiles" -- \
+    tile_line "xdummy_14 dum dum sky130_fd_pr__cap_mim_m3_1 w=15.805 l=15.805" mim_array "$array_tiles/md" build/leaves 2 dummy mim_t
+run_case arrays_mim_unknown_ring fail --says "unknown ring kind" -- tile_refused mim_array "$array_tiles/mring" build/leaves 2 open mim_t
+run_case arrays_mim_arguments_many fail --says "usage" -- tile_refused mim_array "$array_tiles/mmany" build/leaves 2 capacitor extra mim_t
 run_case arrays_mim_zero fail --says "at least 2" -- tile_refused mim_array "$array_tiles/mzero" build/leaves 0 mim_t
 run_case arrays_mim_odd fail --says "need an even count" -- tile_refused mim_array "$array_tiles/modd" build/leaves 5 mim_t
 run_case arrays_mim_not_number fail --says "not a whole number" -- tile_refused mim_array "$array_tiles/mnan" build/leaves 2.5 mim_t

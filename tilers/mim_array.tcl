@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# mim_array.tcl : two common-centroid MiM capacitors with a dummy ring
+# mim_array.tcl : two common-centroid MiM capacitors and a ring
 # ------------------------------------------------------------------------------
 
 set here [file dirname [info script]]
@@ -17,6 +17,7 @@ set grid_mim(tab)      {1.50 1.00}
 set grid_mim(via2)     0.28
 set grid_mim(bot_bus)  {1.54 1.96}
 set grid_mim(side)     {2.40 3.00 3.60 4.20}
+set grid_mim(ring_line) {4.80 5.40}
 
 # Four rows in ABBA order, each of count/2 tiles, so that both capacitors
 # have their centroid at the centre of the array
@@ -33,17 +34,37 @@ proc mim_rows {count} {
     return {a b b a}
 }
 
-# Arguments: tiles of each capacitor, cell name, output folder, leaf folder
+# The ring: dummy tiles with their plates tied, or a third capacitor whose
+# top plates are joined on metal5 (port rt) and bottom plates on metal3 (rb)
+proc ring_kind {value} {
+    if {$value ni {dummy capacitor}} {
+        error "unknown ring kind '$value' (dummy or capacitor)"
+    }
+    return $value
+}
+
+# Arguments: tiles of each capacitor, optionally the ring kind, cell name,
+# output folder, leaf folder
 proc tiler_main {arguments} {
     global mim grid_mim
-    if {[llength $arguments] != 4} {
-        error "usage: TILER_ARGS = {count name out_dir leaf_dir}"
+    switch -- [llength $arguments] {
+        4 {
+            lassign $arguments count name out_dir leaf_dir
+            set ring dummy
+        }
+        5 {
+            lassign $arguments count ring name out_dir leaf_dir
+        }
+        default {
+            error "usage: TILER_ARGS = {count ?ring? name out_dir leaf_dir}"
+        }
     }
-    lassign $arguments count name out_dir leaf_dir
+    set ring [ring_kind $ring]
     set rows [mim_rows $count]
     set name [cell_name $name]
+    set ring_tile [expr {$ring eq "dummy" ? "mim_tile_dummy" : "mim_tile_ring"}]
     leaf_file $leaf_dir mim_tile
-    leaf_file $leaf_dir mim_tile_dummy
+    leaf_file $leaf_dir $ring_tile
 
     set side $mim(side)
     set encl $mim(m3_encl)
@@ -55,26 +76,26 @@ proc tiler_main {arguments} {
     path search "+$leaf_dir"
     start_cell $name
 
-    # dummy ring, each dummy's tab turned away from the array
+    # ring, each tile's tab or pad turned away from the array
     for {set r -1} {$r <= $nrows} {incr r} {
         for {set c -1} {$c <= $ncols} {incr c} {
             set x [expr {$c * $px}]
             set y [expr {$r * $py}]
             if {$c == -1} {
-                place mim_tile_dummy 0 $x $y
+                place $ring_tile 0 $x $y
             } elseif {$c == $ncols} {
-                place mim_tile_dummy h [expr {$x + $side}] $y
+                place $ring_tile h [expr {$x + $side}] $y
             } elseif {$r == -1} {
-                place mim_tile_dummy 270 [expr {$x + $side}] $y
+                place $ring_tile 270 [expr {$x + $side}] $y
             } elseif {$r == $nrows} {
-                place mim_tile_dummy 90 $x [expr {$y + $side}]
+                place $ring_tile 90 $x [expr {$y + $side}]
             } else {
                 continue
             }
         }
     }
 
-    # dummy plates joined around the ring on metal3
+    # ring bottom plates joined around the ring on metal3
     for {set c -1} {$c < $ncols} {incr c} {
         foreach r [list -1 $nrows] {
             set x1 [expr {$c * $px + $side + $encl}]
@@ -105,6 +126,31 @@ proc tiler_main {arguments} {
     rect m2 {*}$line(a,bot)
     rect m4 {*}$line(b,top)
     rect m2 {*}$line(b,bot)
+
+    # ring capacitor: metal5 through the pads of the ring tiles, and a spur
+    # down to a metal4 line right of the b lines
+    if {$ring eq "capacitor"} {
+        set pad $mim(ring_pad)
+        set half [expr {$mim(m5_w) / 2.0}]
+        set x5(left)   [expr {-$px - $pad}]
+        set x5(right)  [expr {$ncols * $px + $side + $pad}]
+        set y5(bottom) [expr {-$py - $pad}]
+        set y5(top)    [expr {$nrows * $py + $side + $pad}]
+        foreach x [list $x5(left) $x5(right)] {
+            rect m5 [expr {$x - $half}] [expr {$y5(bottom) - $half}] [expr {$x + $half}] [expr {$y5(top) + $half}]
+        }
+        foreach y [list $y5(bottom) $y5(top)] {
+            rect m5 [expr {$x5(left) - $half}] [expr {$y - $half}] [expr {$x5(right) + $half}] [expr {$y + $half}]
+        }
+        lassign $grid_mim(ring_line) r1 r2
+        set line(r,top) [list [expr {$right + $r1}] $y_low [expr {$right + $r2}] $y_high]
+        rect m4 {*}$line(r,top)
+        set spur_x [expr {$right + ($r1 + $r2) / 2.0}]
+        set spur_y [expr {($y_low + $y_high) / 2.0}]
+        rect m5 [expr {$x5(right) - $half}] [expr {$spur_y - $half}] [expr {$spur_x + $half}] [expr {$spur_y + $half}]
+        set via [expr {$mim(via4) / 2.0}]
+        rect via4 [expr {$spur_x - $via}] [expr {$spur_y - $via}] [expr {$spur_x + $via}] [expr {$spur_y + $via}]
+    }
 
     # active rows
     lassign $grid_mim(top_bus) tb1 tb2
@@ -164,7 +210,12 @@ proc tiler_main {arguments} {
     }
     set dx [expr {-$px}]
     set dy [expr {-$py}]
-    pin dum m3 [expr {$dx - $encl}] [expr {$dy - $encl}] [expr {$dx + 1.0}] $dy $index
+    set ring_ports [expr {$ring eq "dummy" ? "dum" : "rb rt"}]
+    pin [lindex $ring_ports 0] m3 [expr {$dx - $encl}] [expr {$dy - $encl}] [expr {$dx + 1.0}] $dy $index
+    if {$ring eq "capacitor"} {
+        lassign $line(r,top) x1 y1 x2 y2
+        pin rt m4 $x1 $y1 $x2 [expr {$y1 + 1.0}] [incr index]
+    }
 
     file mkdir $out_dir
     property generator tilers/mim_array.tcl
@@ -178,7 +229,7 @@ proc tiler_main {arguments} {
     set size "w=[grid $side] l=[grid $side]"
     set model sky130_fd_pr__cap_mim_m3_1
     set text "* $name.spice : written by tilers/mim_array.tcl, do not edit\n"
-    append text ".subckt $name ta ba tb bb dum\n"
+    append text ".subckt $name ta ba tb bb $ring_ports\n"
     set k 0
     foreach chain $rows {
         for {set c 0} {$c < $ncols} {incr c} {
@@ -188,10 +239,14 @@ proc tiler_main {arguments} {
     }
     set dummies [expr {($nrows + 2) * ($ncols + 2) - $nrows * $ncols}]
     for {set k 1} {$k <= $dummies} {incr k} {
-        append text "xdummy_$k dum dum $model $size\n"
+        if {$ring eq "dummy"} {
+            append text "xdummy_$k dum dum $model $size\n"
+        } else {
+            append text "xring_$k rt rb $model $size\n"
+        }
     }
     append text ".ends $name\n"
     write_text [file join $out_dir $name.spice] $text
     puts "mim_array: $name, $count tiles each in $nrows rows ([string toupper [join $rows {}]]) of $ncols,\
-          $dummies dummy tiles"
+          $dummies [expr {$ring eq "dummy" ? "dummy tiles" : "ring capacitor tiles"}]"
 }

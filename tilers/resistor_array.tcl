@@ -16,6 +16,8 @@ set array(track_p)  0.90
 set array(track_y)  0.25
 set array(tracks)   2
 set array(via1)     0.26
+set array(strap_gap) 0.30
+set array(strap_h)  0.30
 
 # ------------------------------------------------------------------------------
 # Orders
@@ -148,14 +150,32 @@ proc track_join {positions upper t} {
 # Tiler
 # ------------------------------------------------------------------------------
 
-# Arguments: mode, segment kind (tap, sense), count, cell name, output folder,
-# leaf folder
+# End segments: dummies tied to the ring, or one more chain e of the two end
+# segments in series, whose lower heads are the ports e0 and e1
+proc end_kind {value} {
+    if {$value ni {dummy series}} {
+        error "unknown end kind '$value' (dummy or series)"
+    }
+    return $value
+}
+
+# Arguments: mode, segment kind (tap, sense), count, optionally the end kind,
+# cell name, output folder, leaf folder
 proc tiler_main {arguments} {
     global res array ring geom
-    if {[llength $arguments] != 6} {
-        error "usage: TILER_ARGS = {mode kind count name out_dir leaf_dir}"
+    switch -- [llength $arguments] {
+        6 {
+            lassign $arguments mode kind count name out_dir leaf_dir
+            set ends dummy
+        }
+        7 {
+            lassign $arguments mode kind count ends name out_dir leaf_dir
+        }
+        default {
+            error "usage: TILER_ARGS = {mode kind count ?ends? name out_dir leaf_dir}"
+        }
     }
-    lassign $arguments mode kind count name out_dir leaf_dir
+    set ends [end_kind $ends]
     res_kind_length $kind
     set count [count_value count $count]
     set name [cell_name $name]
@@ -172,9 +192,10 @@ proc tiler_main {arguments} {
     set total [llength $order]
     set body [res_drawn $kind]
 
-    # segments and a dummy at each end
+    # segments and a dummy or an end segment at each end
+    set end_cell [expr {$ends eq "dummy" ? $dummy : $unit}]
     for {set k -1} {$k <= $total} {incr k} {
-        set cell [expr {$k < 0 || $k == $total ? $dummy : $unit}]
+        set cell [expr {$k < 0 || $k == $total ? $end_cell : $unit}]
         place $cell 0 [expr {$k * $pitch}] 0
     }
 
@@ -253,9 +274,29 @@ proc tiler_main {arguments} {
         lappend ports [end_port $group 0] $end0 [end_port $group 1] $end1
     }
 
+    # end chain: the upper heads joined on a metal1 strap above the heads,
+    # clear of the port runs that the block generators draw inside them
+    if {$ends eq "series"} {
+        set strap_y1 [expr {$body + $res(head) + $array(strap_gap)}]
+        set strap_y2 [expr {$strap_y1 + $array(strap_h)}]
+        foreach k [list -1 $total] {
+            set x [expr {$k * $pitch}]
+            rect m1 $x $geom(high_y2) [expr {$x + $res(width)}] $strap_y2
+        }
+        rect m1 [expr {-$pitch}] $strap_y1 [expr {$total * $pitch + $res(width)}] $strap_y2
+        # the port heads are drawn again here, or Magic trims their labels
+        # to the bottom edge of the leaf's metal1
+        foreach port {e0 e1} k [list -1 $total] {
+            set head [head_rect $k 0]
+            rect m1 {*}$head
+            lappend ports $port $head
+        }
+    }
+
     # ring, and the dummies tied to it from their lower heads
+    set content_top [expr {$body + $res(head) + ($ends eq "series" ? $array(strap_gap) + $array(strap_h) : 0.0)}]
     set content [list [expr {-$pitch}] [expr {-$res(head)}] \
-                      [expr {$total * $pitch + $res(width)}] [expr {$body + $res(head)}]]
+                      [expr {$total * $pitch + $res(width)}] $content_top]
     lassign $content cx1 cy1 cx2 cy2
     set pitch_ring $ring(pitch)
     set nx [expr {int(ceil(($cx2 - $cx1 + 2 * $array(margin)) / $pitch_ring - 1e-9))}]
@@ -264,9 +305,11 @@ proc tiler_main {arguments} {
     set y0 [grid [expr {($cy1 + $cy2) / 2.0 - $ny * $pitch_ring / 2.0 - $ring(band)}]]
     set sub [ring_pieces p $x0 $y0 $nx $ny]
     set ring_top [lindex $sub 1]
-    foreach k [list -1 $total] {
-        set x [expr {$k * $pitch}]
-        rect m1 $x $ring_top [expr {$x + 0.40}] $geom(low_y2)
+    if {$ends eq "dummy"} {
+        foreach k [list -1 $total] {
+            set x [expr {$k * $pitch}]
+            rect m1 $x $ring_top [expr {$x + 0.40}] $geom(low_y2)
+        }
     }
     lappend ports sub $sub
 
@@ -309,10 +352,16 @@ proc tiler_main {arguments} {
             append text "x${group}_[expr {$i + 1}] $a $b sub $res(model) $size\n"
         }
     }
-    append text "xdummy_1 sub sub sub $res(model) $size\n"
-    append text "xdummy_2 sub sub sub $res(model) $size\n"
+    if {$ends eq "dummy"} {
+        append text "xdummy_1 sub sub sub $res(model) $size\n"
+        append text "xdummy_2 sub sub sub $res(model) $size\n"
+    } else {
+        append text "xe_1 e_n1 e0 sub $res(model) $size\n"
+        append text "xe_2 e_n1 e1 sub $res(model) $size\n"
+    }
     append text ".ends $name\n"
     write_text [file join $out_dir $name.spice] $text
     puts "resistor_array: $name, $mode, $kind, $count [expr {$mode eq "dac" ? "tap(s) per side" : \
-          ($mode eq "pair" ? "segment(s) per chain" : "segment(s)")}], order [join $order { }]"
+          ($mode eq "pair" ? "segment(s) per chain" : "segment(s)")}], order [join $order { }],\
+          ends $ends"
 }

@@ -53,7 +53,9 @@ vsa0     s_a0     0 0.4505
 vsa1     s_a1     0 0.4495
 vsb0     s_b0     0 0.4505
 vsb1     s_b1     0 0.4495
-xsense s_a0 s_a1 s_b0 s_b1 0 res_sense
+vse0     s_e0     0 0.4505
+vse1     s_e1     0 0.4495
+xsense s_a0 s_a1 s_b0 s_b1 s_e0 s_e1 0 res_sense
 
 * ------------------------------------------------------------------------------
 * cap1 array
@@ -104,6 +106,8 @@ let sense_p_kohm = 1e-6 / i(vsa1)
 let sense_n_kohm = 1e-6 / i(vsb1)
 echo "sense_p_kohm = $&sense_p_kohm"
 echo "sense_n_kohm = $&sense_n_kohm"
+let sense_end_kohm = 1e-6 / i(vse1)
+echo "sense_end_kohm = $&sense_end_kohm"
 ac lin 1 1k 1k
 let cap1_p_pf = real(abs(imag(i(vba_a))) / (2 * pi * frequency) / 1p)
 let cap1_n_pf = real(abs(imag(i(vbb_b))) / (2 * pi * frequency) / 1p)

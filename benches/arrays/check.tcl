@@ -88,6 +88,9 @@ foreach side {p n} {
     compare cap1_${side}_pf [figure cap1_${side}_pf] $cap1_pf pF "design"
 }
 
+# the end segments of the sense array in series, the CMFB zero resistor
+compare sense_end_kohm [figure sense_end_kohm] $sense_kohm kOhm "design"
+
 # ------------------------------------------------------------------------------
 # Kit devices
 # ------------------------------------------------------------------------------

@@ -53,7 +53,7 @@ xdiode_n  vss xp     xn     xp   xn   wells vdd ota_diode_n
 xdiode_p  vdd xp     xn     xp   xn   vbp       ota_diode_p
 xcross_n  vss xp     xn     xn   xp   wells vdd ota_cross_n
 xcross_p  vdd xp     xn     xn   xp   vbp       ota_cross_p
-xc1       xp  xn     xn     xp   vss            ota_c1
+xc1       xp  xn     xn     xp   vss  zc        ota_c1
 
 * OTA second stage and feedforward
 xsecond_n vss drainp drainn xn   xp   wells vdd ota_second_n
@@ -65,7 +65,7 @@ xff_p     vdd drainp drainn vgp  vgn  vbp       ota_ff_p
 xref      vss iref   vbp    pbias iref vss  vdd ota_ref
 xreplica  vdd vbp    vbp    vcm  vcm  vbp       ota_replica
 xclamp_p  vbp vdd    vdd    vdd  vdd  vdd   vdd ota_clamp_p
-xsense    outp sense outn   sense vss           res_sense
+xsense    outp sense outn   sense vbn zc vss    res_sense
 xtail     vdd pbias  tail   pbias vdd           ota_cmfb_tail
 xcmfb     tail cmd   vbn    sense vcm vdd       ota_cmfb_pair
 xload     vss cmd    vbn    cmd  vss  vdd       ota_cmfb_load
@@ -149,6 +149,7 @@ let tstop = 240 * clock
 let window = 40 * clock
 let settled = tstop - window
 let band = 5m
+let floor_uv = 5
 let jump = 50m
 let trial = 50u
 
@@ -267,6 +268,32 @@ if settled_s < settled
   print kick_settle_us
 else
   echo "cm_loop: the output common mode is not within 5 mV before the final window"
+end
+
+* Damping of the kick. The path through cap1 takes the kick back within a
+* microsecond and the CMFB then swings the output common mode below its
+* final value. The undershoot and the overshoot after it lie half a period
+* apart, so their ratio r gives zeta = ln r / sqrt(pi^2 + ln^2 r). An
+* overshoot below the floor is taken at the floor, which makes the printed
+* figure a lower bound; without an undershoot no figure is printed.
+let swing = vocm - vocm_final_v
+meas tran peak_s max_at vocm
+meas tran under_v min swing from=$&peak_s to=$&tstop
+meas tran under_s min_at swing from=$&peak_s to=$&tstop
+meas tran over_v max swing from=$&under_s to=$&tstop
+let undershoot_uv = -1e6 * under_v
+let overshoot_uv = 1e6 * over_v
+print undershoot_uv overshoot_uv
+if undershoot_uv > floor_uv
+  if overshoot_uv < floor_uv
+    echo "cm_loop: no overshoot above the floor after the undershoot, the damping is a lower bound"
+    let overshoot_uv = floor_uv
+  end
+  let decrement = ln(undershoot_uv / overshoot_uv)
+  let cmfb_damping = decrement / sqrt(pi^2 + decrement^2)
+  print cmfb_damping
+else
+  echo "cm_loop: no undershoot after the kick, no damping printed"
 end
 .endc
 .end

@@ -66,6 +66,11 @@ meas tran vbp_min_v min v(xdut.xota.vbp) from=$&ramp to=$&tstop
 let fbb_p = v(vdd) - v(xdut.xota.vbp)
 meas tran fbb_p_max_v max fbb_p
 
+* Forward bias of the p-wells, vbn against the NMOS sources on vss, over the
+* whole run
+let fbb_n = v(xdut.xota.vbn)
+meas tran fbb_n_max_v max fbb_n
+
 * Settling, counted from the start of the ramp
 let error = abs(vocm - vocm_final_v)
 meas tran settled_s when error=$&band cross=last

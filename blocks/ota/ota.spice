@@ -16,8 +16,9 @@ xdiode_p  vdd xp   xn   xp   xn   vbp     ota_diode_p
 xcross_n  vss xp   xn   xn   xp   vbn vdd ota_cross_n
 xcross_p  vdd xp   xn   xn   xp   vbp     ota_cross_p
 
-* First-stage capacitance, one capacitor each way between xp and xn
-xc1       xp  xn   xn   xp   vss          ota_c1
+* First-stage capacitance, one capacitor each way between xp and xn; the
+* ring tiles around them form cz of the CMFB zero, from zc to vss
+xc1       xp  xn   xn   xp   vss  zc      ota_c1
 
 * ------------------------------------------------------------------------------
 * Second stage from the opposite side, feedforward inverters
@@ -46,7 +47,9 @@ xclamp_p  vbp vdd  vdd  vdd  vdd  vdd vdd ota_clamp_p
 * ------------------------------------------------------------------------------
 * Common-mode feedback on vbn
 * ------------------------------------------------------------------------------
-xsense    outp sense outn sense vss       res_sense
+* The end segments of the sense array, in series from vbn to zc, form rz of
+* the zero; rz and cz put a zero near the output common-mode pole.
+xsense    outp sense outn sense vbn zc vss res_sense
 xtail     vdd pbias tail pbias vdd        ota_cmfb_tail
 xcmfb     tail cmd vbn  sense vcm  vdd    ota_cmfb_pair
 xload     vss cmd  vbn  cmd  vss  vdd     ota_cmfb_load

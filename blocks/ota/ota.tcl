@@ -26,7 +26,7 @@ set gap(any)  2.00
 set dnw_inset 0.40
 
 # Bus order: the ports first, in the schematic's order
-set bus_order {inp inn outp outn vcm iref vdd vss xp xn vbp vbn pbias tail cmd sense}
+set bus_order {inp inn outp outn vcm iref vdd vss xp xn vbp vbn pbias tail cmd sense zc}
 
 # Floorplan: stacks from left to right, instances from the bottom up. Stacks
 # of kind d share one deep n-well region. The capacitor ota_c1 sits above the
@@ -335,11 +335,14 @@ proc lanes {x1 x2 nets} {
 # of the metal2 runs that reach its lane.
 proc m1_port {cell port x1 y1 x2 y2 lx} {
     if {$y2 - $y1 > 1.0} {
-        # resistor end: one run for each end, at its own height
-        set order [lsearch -exact {a0 b0 b1 a1} $port]
-        if {$order < 0} {
+        # resistor end: one run for each end, at its own height. The ends of
+        # chain e sit on the lower heads, where the two upper heights clear
+        # the metal2 track that joins chain a.
+        set slots {a0 0 b0 1 b1 2 a1 3 e0 2 e1 3}
+        if {![dict exists $slots $port]} {
             fail "$cell: metal1 port $port is neither a ring nor a resistor end"
         }
+        set order [dict get $slots $port]
         set xc [expr {($x1 + $x2) / 2.0}]
         set yc [expr {$y1 + 0.26 + $order * 0.50}]
         via1 $xc $yc

@@ -31,11 +31,14 @@ proc pin {name layer x1 y1 x2 y2 index {class inout} {use signal}} {
     port use $use
 }
 
-# new cell
+# new cell. A cell already on the search path is loaded with its subcells,
+# which erase leaves in place, so they are deleted first.
 proc start_cell {name} {
     drc off
     load $name -silent
     select top cell
+    select area
+    delete
     erase *
 }
 

@@ -9,6 +9,13 @@ set mim(via_inset) 0.50
 set mim(m4_encl)   0.10
 set mim(strip)     0.80
 
+# Ring tiles: via4 (with its metal4 and metal5), the metal5 width and the
+# offset of the pad centre from the tile's edge, um
+set mim(via4)      1.18
+set mim(m5_w)      1.60
+set mim(ring_pad)  1.50
+set mim(ring_link) 0.60
+
 # Bottom plate, capacitor and a strip of top-plate contacts along the left
 # side; the origin is the lower left corner of the capacitor. Magic does not
 # shield metal4 from metal3 by the capacitor plate, so metal4 is kept to the

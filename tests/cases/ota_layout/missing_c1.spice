@@ -42,7 +42,7 @@ xclamp_p  vbp vdd  vdd  vdd  vdd  vdd vdd ota_clamp_p
 * ------------------------------------------------------------------------------
 * Common-mode feedback on vbn
 * ------------------------------------------------------------------------------
-xsense    outp sense outn sense vss       res_sense
+xsense    outp sense outn sense vbn zc vss res_sense
 xtail     vdd pbias tail pbias vdd        ota_cmfb_tail
 xcmfb     tail cmd vbn  sense vcm  vdd    ota_cmfb_pair
 xload     vss cmd  vbn  cmd  vss  vdd     ota_cmfb_load

@@ -14,7 +14,7 @@ xcross_n  vss xp   xn   xn   xp   vbn vdd ota_cross_n
 xcross_p  vdd xp   xn   xn   xp   vbp     ota_cross_p
 
 * First-stage capacitance, one capacitor each way between xp and xn
-xc1       xp  xn   xn   xp   vss          ota_c1
+xc1       xp  xn   xn   xp   vss  zc      ota_c1
 
 * ------------------------------------------------------------------------------
 * Second stage from the opposite side, feedforward inverters
@@ -43,7 +43,7 @@ xclamp_p  vbp vdd  vdd  vdd  vdd  vdd vdd ota_clamp_p
 * ------------------------------------------------------------------------------
 * Common-mode feedback on vbn
 * ------------------------------------------------------------------------------
-xsense    outp sense outn sense vss       res_sense
+xsense    outp sense outn sense vbn zc vss res_sense
 xtail     vdd pbias tail pbias vdd        ota_cmfb_tail
 xcmfb     tail cmd vbn  sense vcm  vdd    ota_cmfb_pair
 xload     vss cmd  vbn  cmd  vss  vdd     ota_cmfb_load
