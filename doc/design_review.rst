@@ -21,11 +21,13 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - Common-mode loop through cap1 is positive feedback
      - cm_loop bench (loop gain through cap1 with a Tian probe, 50 mV kick)
        and startup bench, five corners, schematic then extracted
-     - closed: the loop through cap1 is negative with 61 deg to 103 deg of
-       margin on the extracted integrator at five corners, the 50 mV kick
-       settles in 1.2 us at most, and start-up holds every bound (cm_loop,
-       startup, doc/integrator.md sections 5 and 6); the CMFB loop alone keeps
-       28 deg to 45 deg, a listed miss (integrator_cmfb_margin)
+     - closed: the loop through cap1 is negative with 98 deg to 133 deg of
+       margin on the extracted integrator at five corners, the CMFB loop
+       alone keeps 56.3 deg to 67.4 deg and a damping of 0.544 to 0.688
+       after the zero of rz and cz, the 50 mV kick settles in 1.5 us at
+       most, and start-up holds every bound, each a gating goal (cm_loop,
+       startup, ``signoff run signoff/integrator.toml`` at 4d26670,
+       doc/integrator.md sections 5 and 6)
    * - R2
      - Feedforward current too low for GBW and phase margin
      - ota_ac on the schematic with the feedforward current swept from 2 uA

@@ -38,15 +38,16 @@ The layout is written by blocks/integrator/integrator.tcl (`make blocks`,
 build/blocks/integrator.mag) from the OTA layout and three tiler instances. It
 reads the instances and nets from the schematic, so the wiring follows it.
 Table 2.1 gives the placement, in um, from the run of `make blocks` at commit
-5e9106f.
+5e9106f, with the OTA and the parts right of it from the run at commit
+4d26670, where the bus of zc made the OTA 1.00 um longer along x.
 
 | Instance | Cell | Orientation | x | y |
 |---|---|---|---|---|
 | xcap1 | mim_cap1 | upside down, ports on top | 0 to 302.96 | 0 to 110.11 |
-| xota | ota | turned 90 deg counter-clockwise, pins at the bottom | 0 to 265.08 | 120.11 to 274.61 |
-| xres | res_dac | as drawn, virtual-ground ends at the bottom | 268.08 to 314.33 | 120.11 to 221.36 |
-| xdrv_n1 to xdrv_n6 | dac_n | as drawn, one column for each tap | 268.08 to 314.73 | 237.36 to 247.61 |
-| xdrv_p1 to xdrv_p6 | dac_p | as drawn, above the NMOS of the same tap | 268.08 to 315.16 | 249.61 to 278.29 |
+| xota | ota | turned 90 deg counter-clockwise, pins at the bottom | 0 to 266.08 | 120.11 to 276.30 |
+| xres | res_dac | as drawn, virtual-ground ends at the bottom | 269.08 to 315.33 | 120.11 to 221.36 |
+| xdrv_n1 to xdrv_n6 | dac_n | as drawn, one column for each tap | 269.08 to 315.73 | 237.36 to 247.61 |
+| xdrv_p1 to xdrv_p6 | dac_p | as drawn, above the NMOS of the same tap | 269.08 to 316.16 | 249.61 to 278.29 |
 
 Three channels of metal4 tracks carry the nets between the blocks. The bottom
 channel, between cap1 and the OTA, holds vgp, vgn, outp, outn, vcm, iref, vdd
@@ -70,19 +71,20 @@ there loses its cut the same way. Both were found by lvs, not by drc.
 
 Table 3.1 gives the size and the counts of the extracted netlist, from
 `signoff run` (area) and benches/ota_sweep/instances.tcl on the netlist of
-`signoff extract signoff/integrator.toml integrator` at commit 2dbd0ae.
+`signoff extract signoff/integrator.toml integrator` at commit 4d26670.
 
 | Quantity | Value |
 |---|---|
-| Size | 319.16 um x 293.99 um |
-| Area | 93,830 um2, against the limit of 100,000 um2 |
+| Size | 320.16 um x 293.99 um |
+| Area | 94,124 um2, against the limit of 100,000 um2 |
 | Transistor instances | 77 (53 in the OTA, 24 drivers), against the cap of 90 |
 | Kit resistor devices | 32 (26 in res_dac, 6 in res_sense), against the cap of 32 |
-| MiM tiles | 120 (60 of cap1, 4 of the OTA's capacitor, 56 dummies) |
-| Wiring capacitors | 724, 6.31 pF in all |
+| MiM tiles | 120 (60 of cap1, 4 of the OTA's capacitor, 14 of cz, 42 dummies) |
+| Wiring capacitors | 750, 6.44 pF in all |
 
-The area meets the row with 6 % to spare, far above the plan's 70,000 um2
-because the OTA takes 40,954 um2 (doc/ota.md section 9).
+The area meets the row with 5.9 % to spare, far above the plan's 70,000 um2
+because the OTA takes 41,560 um2 (doc/ota.md section 9). The CMFB zero of
+section 5 added 294 um2, the 1.00 um of the bus of zc across the height.
 
 ## 4. Checks
 
@@ -101,36 +103,162 @@ with 200 kOhm from each output to vcm. The common-mode loop closes inside the
 cell, so the deck carries a copy of the integrator built from the same
 subcircuits, with two Tian probes driven equally on both sides. cm_pm_deg
 breaks the loop at the outputs, where both the path through cap1 and the CMFB
-cross it. cmfb_pm_deg breaks it between the CMFB output and the p-wells, with
-the cap1 path closed. No margin is printed when the copy's operating point
-differs from the cell's by more than 1 mV. A 5 ns current pulse into both
-outputs then kicks the output common mode by 50 mV. Table 5.1 gives the
-figures of the extracted integrator from
-`signoff sim signoff/integrator.toml cm_loop` at commit 4eb0224.
+cross it. cmfb_pm_deg breaks it between the CMFB output (the pair, the mirror,
+the clamp and the zero network rz, cz) and the p-wells, with the cap1 path
+closed. No margin is printed when the copy's operating point differs from the
+cell's by more than 1 mV. A 5 ns current pulse into both outputs then kicks
+the output common mode by 50 mV.
 
-| Corner | cm_pm_deg | cmfb_pm_deg | cmfb_fc_khz | kick_settle_us | vocm_error_mv | vbn_max_v | vbp_min_v |
-|---|---|---|---|---|---|---|---|
-| tt | 73.8 | 33.0 | 49.9 | 0.44 | 0.22 | 0.248 | 0.966 |
-| ss_rchigh | 103.4 | 45.1 | 42.2 | 0.29 | 6.12 | 0.291 | 0.924 |
-| ff_rclow | 61.2 | 29.2 | 57.2 | 0.97 | -2.27 | 0.201 | 1.011 |
-| ss_rclow | 85.0 | 44.2 | 51.4 | 1.22 | 6.33 | 0.291 | 0.924 |
-| ff_rchigh | 71.5 | 28.1 | 47.0 | 0.25 | -2.37 | 0.201 | 1.011 |
+The path through cap1 takes the kick back within about a microsecond, and the
+CMFB then swings the output common mode below its final value and back.
+cmfb_damping is taken from that undershoot u and the overshoot o after it,
+which lie half a period apart, as zeta = ln r / sqrt(pi^2 + ln^2 r) with
+r = u / o. An overshoot below 5 uV is taken at 5 uV, which makes the figure a
+lower bound and says so. Without an undershoot above 5 uV no figure is
+printed, and the goal fails. The lines are tested on given waveforms in
+tests/test_integrator.sh (cases damping_*), and the figure moved by 0.3 % with
+reltol=1e-4 at ff_rclow.
 
-The loop through cap1 is negative at every corner (finding R1), with at least
-61 deg of margin, and every bound of doc/benches.md section 2 holds. The
-CMFB loop alone keeps only 28 deg to 45 deg. It has a dominant pole at vbn,
-where the p-wells of every OTA NMOS hang, and 20 dB to 36 dB of gain at low
-frequency, while the output node carries cap1, the load and the sense chain
-with a second pole near 50 kHz, just below the crossover. The kick and the
-start-up both ring at about 64 kHz with a damping near 0.27, and the output
-common-mode impedance peaks 22 dB above its low-frequency value there. The
-ringing stays within the 5 mV band, because the fast path through cap1 takes
-up most of the kick. Halving the CMFB tail current was tried on a copy of
-commit 01a36aa with the instance entry ota_cmfb_tail:mirror:pfet_first:8/1:1
-(`signoff sim signoff/integrator.toml cm_loop --schematic`). It moved the
-margin only from 26 deg to 30 deg at ff_rclow and 31 deg to 36 deg at tt,
-while the output common-mode error at ss grew to 12.6 mV, so it was not kept. The margin is a listed miss (test integrator_cmfb_margin) and is
-printed as the stretch row cmfb_pm without a goal.
+### 5.1 Poles of the CMFB loop
+
+The loop gain at the p-wells is the product of the CMFB amplifier and the
+transfer from the wells to the output common mode. The amplifier is a PMOS
+pair with a mirror load, so its gain is A0 = gm / g, where gm is the
+transconductance of one side of the pair and g the conductance at vbn, most
+of it the vbn clamp (its gm, gds and gmbs, since gate, drain and body sit on
+vbn). The capacitance at vbn is that of the p-wells, Cw, mostly the
+gate-to-body and source-to-body capacitance of the OTA NMOS in weak
+inversion, so the first pole is p1 = g / (2 pi Cw).
+
+The wells drive the output common mode directly through the body
+transconductance of the second-stage and feedforward NMOS, and the other way
+through the first stage, whose common-mode node falls and raises the outputs
+through the second stage. The net current is Gw = gm2 (sum gmb1 / g1) -
+(gmb2 + gmbff) per side, with g1 the common-mode conductance of the first
+stage (the diode-connected and cross-coupled inverters). The output common
+mode sees the 200 kOhm load in parallel with the output conductance, Rcm, and
+a capacitance of CL + cap1 (1 + |gmcm| Rvg), because the common-mode loop
+through cap1 multiplies cap1 by the gain from the virtual grounds, whose
+resistance Rvg is R1 in parallel with the six taps (24.55 kOhm). So
+H0 = Gw Rcm and the second pole is p2 = 1 / (2 pi Rcm Ceff).
+
+Table 5.1 gives the hand estimate from the operating point of the schematic
+at tt (gm, gds, gmbs and the terminal capacitances printed by ngspice) beside
+the simulated figures of the schematic before the repair, at commit 218ee4d.
+The simulated figures come from `signoff sim signoff/integrator.toml cm_loop
+--schematic` and from a copy of its deck that prints the loop gain, and the
+transfer from the wells to the output common mode with the CMFB held at its
+operating point, from 1 Hz to 100 MHz.
+
+| Quantity | Hand, tt | Simulated, tt |
+|---|---|---|
+| gm of one side of the CMFB pair | 1.137 uS | |
+| g at vbn (clamp 98.1 nS, mirror 10.5 nS, pair 6.7 nS) | 115.3 nS | |
+| A0 = gm / g | 9.86 (19.9 dB) | 19.74 dB |
+| Gw per side (gm2 137.8 uS, sum gmb1 28.3 uS, g1 88.3 uS, gmb2 + gmbff 67.0 uS) | -22.8 uS | |
+| Rcm (200 kOhm and 3.02 uS of output conductance) | 124.6 kOhm | |
+| H0 = Gw Rcm | 2.84 (9.1 dB) | 2.54 (8.1 dB) |
+| T0 = A0 H0 | 28.0 (28.9 dB) | 28.7 dB |
+| Cw | 1.57 pF | 2.26 pF, from the current into the driven wells |
+| p1 | 11.7 kHz | 8.3 kHz, from the phase of the loop gain less that of p2 |
+| Ceff (CL 6 pF, cap1 15.27 pF, gmcm -133 uS) | 71.1 pF | |
+| p2 | 18.0 kHz | 18.3 kHz, where the wells-to-output transfer lags 45 deg |
+| crossover, two poles | 75.2 kHz | 63.3 kHz |
+| phase margin, two poles | 22.3 deg | 31.0 deg |
+| damping, two poles: (p1 + p2) / (2 sqrt(p1 p2 (1 + T0))) | 0.19 | 0.27 from the kick (cmfb_damping) |
+
+The two poles lie within a factor of 2.2 of each other and the loop gain is
+about 28, so the loop crosses over well above both and keeps little phase.
+The hand figures follow the simulation within 40 %. The hand damping is 30 %
+low because the transfer from the wells to the outputs turns back towards a
+zero near 100 kHz (the wells also reach the outputs through the drain
+junctions and the overlap of the output devices), which the two-pole model
+leaves out. The sense node adds no pole near the crossover: 250 kOhm with the
+158 fF of the pair's gates puts it near 4 MHz, so a capacitor across the
+sense resistors only removes a pole far above the crossover and cannot lead
+near p2.
+
+### 5.2 Choice of the repair
+
+The repair must take the crossover well below p2 or put a zero near it,
+without changing the DC gain of the loop, which sets the output common-mode
+error. The candidates were tried on the schematic at the five corners with
+ideal elements in a copy of the deck and then with kit devices. Table 5.2
+lists the least and greatest cmfb_pm_deg.
+
+| Candidate | cmfb_pm_deg, five corners |
+|---|---|
+| none (commit 218ee4d) | 26.0 to 45.6 |
+| CMFB tail halved, entry ota_cmfb_tail:mirror:pfet_first:8/1:1 (commit 01a36aa) | 30 at ff_rclow, 36 at tt, output common-mode error 12.6 mV at ss |
+| 3.5 pF on vbn | 29.7 to 43.5 |
+| 7 pF on vbn | 33.7 to 47.1 |
+| 7 pF on vbn, CMFB tail and vbn clamp halved | 41.2 to 54.0 |
+| 1.26 MOhm and 7 pF in series from vbn to vss | 66.3 to 76.4 |
+| 0.5 MOhm and 7.1 pF in series from vbn to vss | 56.5 to 71.0 |
+| two NMOS of 0.5/20 um with their gates on vdd, and 2 x 400 um2 of NMOS gate to vdd | 58.3 to 74.8 |
+| two sense segments and 14 MiM tiles in series from vbn to vss (the repair) | 58.0 to 70.1 |
+
+Capacitance alone moves the crossover from 63 kHz to 29 kHz with 7 pF, but
+above p2 the loop falls at 40 dB per decade, so the margin grows slowly. About
+ten times the well capacitance would be needed for 60 deg, and the CMFB would
+then slew vbn at 100 nA into 22 pF at start-up. A lower transconductance needs
+a lower tail current and a weaker clamp together, or the output common-mode
+error grows, as the halved tail showed. A zero near p2 keeps both the DC gain
+and the slew of the wells. The NMOS resistor of 40 um of channel does not fit
+the stacks of the OTA, whose instances are at most 22 um wide, and a gate
+capacitor to vdd is dragged up by the supply ramp, which made the start-up
+settle in 56 us to 70 us against 27 us to 43 us with an ideal capacitor to
+vss.
+
+The repair therefore uses parts that the OTA already holds. rz is the two end
+segments of the sense array, which were dummies, joined in series by the
+resistor-array tiler (ends series, doc/tilers.md section 4), 500 kOhm from
+vbn to the net zc. cz is the ring of 14 MiM tiles around the first-stage
+capacitor, which was a dummy ring, made a capacitor by the MiM-array tiler
+(ring kind capacitor, doc/tilers.md section 5), 7.13 pF from zc to vss. Both
+keep the geometry around the matched devices. The kit resistor count stays at
+32 and the transistor count at 77. The zero sits at 1 / (2 pi rz cz) =
+44.7 kHz, above p2 by a factor of 2.5, because the end segments give no more
+resistance, and the loop still gains 20 deg to 31 deg of margin after
+extraction.
+
+With rz and cz the hand model becomes
+T = T0 (1 + s/z) / ((1 + s/p1') (1 + s/p2) (1 + s/p3)), with
+p1' = g / (2 pi (Cw + cz)) = 2.11 kHz, z = 44.7 kHz and
+p3 = 1 / (2 pi rz (Cw cz / (Cw + cz))) = 247 kHz. Table 5.3 compares it with
+the schematic at tt, from `signoff sim signoff/integrator.toml cm_loop
+--schematic` at commit 4d26670. The damping of the hand model is that of the
+complex pair of closed-loop poles.
+
+| Quantity | Hand, tt | Simulated, tt |
+|---|---|---|
+| crossover | 34.2 kHz | 31.0 kHz |
+| phase margin | 60.8 deg | 61.9 deg |
+| damping | 0.62 | 0.60 (cmfb_damping) |
+
+### 5.3 Extracted figures
+
+Table 5.4 gives the figures of the extracted integrator from `signoff run
+signoff/integrator.toml` at commit 4d26670.
+
+| Corner | cm_pm_deg | cmfb_pm_deg | cmfb_fc_khz | cmfb_damping | kick_settle_us | vocm_error_mv | vbn_max_v | vbp_min_v |
+|---|---|---|---|---|---|---|---|---|
+| tt | 111.6 | 59.6 | 27.8 | 0.570 | 0.48 | 0.21 | 0.248 | 0.966 |
+| ss_rchigh | 133.2 | 67.4 | 23.2 | 0.688 | 0.29 | 6.14 | 0.290 | 0.924 |
+| ff_rclow | 98.2 | 56.3 | 31.9 | 0.544 | 1.14 | -2.31 | 0.201 | 1.011 |
+| ss_rclow | 107.2 | 64.1 | 29.5 | 0.585 | 1.42 | 6.32 | 0.291 | 0.924 |
+| ff_rchigh | 125.5 | 59.4 | 25.3 | 0.619 | 0.24 | -2.30 | 0.201 | 1.011 |
+
+Before the repair the extracted integrator kept 28.1 deg to 45.1 deg, and the
+kick and the start-up rang at about 64 kHz with a damping near 0.27 (commit
+4eb0224). The CMFB loop now keeps 56.3 deg to 67.4 deg and a damping of 0.544
+to 0.688, against the goals of 45 deg and 0.5 on the stretch rows cmfb_pm and
+cmfb_damping. The least margin and damping fall at ff_rclow, where the low
+resistors and capacitors move the zero up to about 60 kHz. The loop through
+cap1 keeps at least 98 deg. The output common-mode error and the well bounds
+are as before, and the kick settles within 0.2 us of its time before. At ss_rchigh and ff_rchigh the
+output break crosses unity a second time near 2 MHz with a large margin,
+which cm_fc_khz reports because it keeps the crossing of least margin.
 
 ## 6. Start-up
 
@@ -138,21 +266,36 @@ The bench benches/startup/startup.sp ramps vdd from 0 V to 1.2 V over 10 us
 with vrefp and vcm following at 0.75 and 0.375 of vdd, while taps 1 to 3
 toggle against taps 4 to 6 every clock of 250 ns. The run holds 400 clocks.
 vocm_error_mv is the mean of the last 16 clocks, vbn_max_v the peak over the
-run and vbp_min_v the lowest value after the ramp. Table 6.1 gives the
-extracted figures from `signoff sim signoff/integrator.toml startup` at commit
-4eb0224.
+run and vbp_min_v the lowest value after the ramp. fbb_n_max_v and
+fbb_p_max_v are the greatest forward bias of the p-wells (vbn against the
+NMOS sources on vss) and of the n-wells (vdd - vbp) over the whole run,
+ramp included. Table 6.1 gives the extracted figures from `signoff run
+signoff/integrator.toml` at commit 4d26670.
 
-| Corner | vocm_error_mv | vbn_max_v | vbp_min_v | greatest vdd - vbp, V | startup_settle_us |
-|---|---|---|---|---|---|
-| tt | 0.49 | 0.346 | 0.882 | 0.389 | 36.9 |
-| ss_rchigh | 6.91 | 0.360 | 0.857 | 0.400 | 28.8 |
-| ff_rclow | -2.20 | 0.333 | 0.912 | 0.377 | 42.8 |
-| ss_rclow | 7.14 | 0.360 | 0.857 | 0.401 | 26.1 |
-| ff_rchigh | -2.28 | 0.333 | 0.912 | 0.376 | 49.6 |
+| Corner | vocm_error_mv | vbn_max_v | vbp_min_v | fbb_n_max_v | fbb_p_max_v | startup_settle_us |
+|---|---|---|---|---|---|---|
+| tt | 0.40 | 0.255 | 0.883 | 0.255 | 0.388 | 45.4 |
+| ss_rchigh | 6.84 | 0.299 | 0.857 | 0.299 | 0.400 | 58.6 |
+| ff_rclow | -2.26 | 0.204 | 0.912 | 0.204 | 0.376 | 32.9 |
+| ss_rclow | 7.08 | 0.297 | 0.857 | 0.297 | 0.4002 | 45.6 |
+| ff_rchigh | -2.27 | 0.202 | 0.912 | 0.202 | 0.376 | 41.9 |
 
-Every bound holds. The forward bias of the PMOS n-wells during the ramp reaches
-0.4007 V at ss_rclow, 0.7 mV above the 0.40 V that the clamp is drawn for, and
-is not gated because the bound is set on vbp after the ramp.
+Every bound holds. The peak of vbn fell from 0.333 V to 0.360 V before the
+repair to 0.202 V to 0.299 V, because the p-wells no longer ring up, and the
+start-up settles in 33 us to 59 us, against 26 us to 50 us before (commit
+4eb0224), while cz charges through rz.
+
+The forward bias of the n-wells reaches 0.4002 V at ss_rclow for a moment
+during the ramp, 0.2 mV above the 0.40 V that the vbp clamp is drawn for. It
+is harmless. The PMOS of the OTA whose source or drain sits on vdd, with the
+n-well on vbp, hold 387.6 um2 of junction and 5.76 um of junction edge away
+from the gate in the extracted OTA (`signoff extract signoff/integrator.toml
+ota` at commit 4d26670). With the kit's pfet_01v8 junction figures
+(jss 2.15e-5 A/m2, jsws 8.04e-10 A/m, njs 1.363) these junctions carry 1.1 nA
+at 0.4002 V and 27 C by hand, and the same devices in ngspice at ss give
+0.76 nA. That is about 0.1 % of the 1 uA sink that holds vbp against the replica, far
+below any current that could turn on the parasitic bipolar devices, so the
+figure is printed and no goal holds it.
 
 ## 7. Transfer and distortion
 
@@ -223,7 +366,8 @@ bench must therefore run with KLU, and findings R3 and R13 stay open.
 ## 9. Faults
 
 Table 9.1 lists the faults of the integrator, as judged by `signoff run
-signoff/integrator.toml` at commit 964aa3e.
+signoff/integrator.toml` at commit 964aa3e and again, with the same figures,
+at commit 4d26670.
 
 | Fault | Patch | Expected failure | Result |
 |---|---|---|---|
@@ -236,7 +380,10 @@ entry of the same patch comes with the modulator bench.
 
 ## 10. Open points
 
-The current row and the SNDR rows wait for the modulator bench. The CMFB
-margin (section 5) and the run time of the extracted netlist (section 8) are
-open. The noise of the integrator, the static noise case and the crossings are
-not yet run.
+The current row and the SNDR rows wait for the modulator bench. The run time
+of the extracted netlist (section 8) is open, and the timed runs were made
+before the CMFB zero was added. The start-up now settles in up to 59 us
+(section 6), which the held start of the modulator bench must cover. The
+damping of the CMFB loop keeps 9 % over its goal at ff_rclow, where the zero
+sits highest. The noise of the integrator, the static noise case and the
+crossings are not yet run.

@@ -23,7 +23,12 @@ resistors (the res_sense array) give the output common mode, a PMOS pair with
 a 100 nA tail compares it with vcm, and its NMOS mirror load turns the
 difference into a current of at most 100 nA into vbn. Raising vbn lowers the
 output common mode because the common-mode transconductance is negative
-(section 5).
+(section 5). A series network from vbn to vss, rz = 500 kOhm (the two end
+segments of the sense array) and cz = 7.13 pF (the ring tiles of the
+first-stage capacitor array), puts a zero near the pole of the output common
+mode, so that the CMFB loop keeps its phase margin (doc/integrator.md
+section 5). It carries no DC current and leaves the operating point and the
+differential path as they are.
 
 Each well has a clamp that holds the forward bias near 0.40 V when a loop
 pushes it at full current, as at start-up. The vbn clamp is an NMOS diode in
@@ -73,8 +78,8 @@ The bias and CMFB instances are listed below.
 | ota_cmfb_tail | mirror pfet_first 4:1, 1 finger per step | 5 | PMOS diode and 100 nA tail |
 | ota_cmfb_pair | pair pfet_first, centroid, 2 each | 4 | CMFB input pair, gates on the sense node and vcm |
 | ota_cmfb_load | mirror nfet 1:1, 1 finger per step | 2 | CMFB mirror load, output on vbn |
-| ota_c1 | mim_array, 2 tiles each | 4 and 14 dummies | first-stage capacitor, 1.02 pF each way |
-| res_sense | resistor_array pair sense 2 | 4 and 2 dummies | 500 kOhm from each output to the sense node |
+| ota_c1 | mim_array, 2 tiles each, ring kind capacitor | 4 and a ring of 14 | first-stage capacitor, 1.02 pF each way; the ring is cz, 7.13 pF from zc to vss |
+| res_sense | resistor_array pair sense 2, ends series | 4 and 2 end segments | 500 kOhm from each output to the sense node; the end chain is rz, 500 kOhm from vbn to zc |
 
 The OTA holds 53 transistor instances, 6 kit resistor devices and 18 MiM tiles,
 as printed by `tclsh benches/ota_sweep/instances.tcl build/blocks/ota.spice ota
@@ -255,7 +260,8 @@ The generator reads the instances and their nets from blocks/ota/ota.spice and
 the port order of each tiler subcircuit, so the wiring follows the schematic.
 Each instance keeps its own closed guard ring. The instances stand in stacks
 from left to right, as listed in table 9.1 (coordinates in um, from the run of
-`make blocks` at commit c0c0ad0).
+`make blocks` at commit c0c0ad0, and ota_c1 from the run at commit 4d26670,
+where its ring capacitor made it 1.7 um wider and 2.3 um taller).
 
 | Stack | x | Instances, bottom up | Wells |
 |---|---|---|---|
@@ -267,7 +273,7 @@ from left to right, as listed in table 9.1 (coordinates in um, from the run of
 | 6 | 68.86 to 91.00 | ota_cross_n, ota_clamp_p, ota_clamp_n, ota_ref, ota_cmfb_load | deep n-well region |
 | 7 | 99.60 to 112.85 | res_sense | substrate |
 | 8 | 114.85 to 125.53 | ota_cmfb_tail | n-well on vdd |
-| above 7 and 8 | 93.00 to 152.29, y 89.68 to 199.79 | ota_c1 | none |
+| above 7 and 8 | 93.00 to 154.00, y 90.25 to 202.68 | ota_c1 | none |
 
 The NMOS stacks share one deep n-well. Each instance brings its own deep n-well
 and n-well band, and the generator joins them with deep n-well under the gaps
@@ -282,23 +288,26 @@ The routing uses two layers above the instances. Each net of a stack has a
 vertical metal3 lane over the stack, with a via2 where the lane crosses the
 instance's metal2 track of that net. A track is run out on metal2 where the
 lane lies beyond it, and a ring is reached by a via1 on its band and a metal2
-run along it. The lanes end on metal4 buses, one for each of the 16 nets,
-below the instances (y -1.2 to -16.2). The instances hold no metal3 or metal4
+run along it. The lanes end on metal4 buses, one for each of the 17 nets,
+below the instances (y -1.2 to -17.2). The instances hold no metal3 or metal4
 of their own, except ota_c1, whose ports run down on metal3 past the left and
-right of stacks 7 and 8. The port pins are labelled on the metal4 buses at the
+right of stacks 7 and 8, and whose ring capacitor is joined on metal5. The
+ends of rz sit on the lower heads of res_sense, where their metal2 runs take
+the two upper of the four heights, clear of the metal2 track of chain a. The port pins are labelled on the metal4 buses at the
 left edge, in the order of the schematic's ports.
 
 Table 9.2 gives the size and the device count. The count is printed by
 `tclsh benches/ota_sweep/instances.tcl build/extracted/ota.spice ota 24 90`
-after `signoff extract signoff/integrator.toml ota` at commit 522c0e3.
+after `signoff extract signoff/integrator.toml ota` at commit 522c0e3, and the
+size by `make blocks` at commit 4d26670.
 
 | Quantity | Value |
 |---|---|
-| Size | 154.49 um x 265.08 um |
-| Area | 40,954 um2 |
+| Size | 156.19 um x 266.08 um |
+| Area | 41,560 um2 |
 | Transistors | 53, 77 with the 24 DAC drivers (cap 90) |
-| Resistors | 6 (res_sense, two 500 kOhm chains of three segments and dummies) |
-| MiM tiles | 18 (4 in use, 14 dummies) |
+| Resistors | 6 (res_sense, two 500 kOhm chains of two segments, and rz of the two end segments) |
+| MiM tiles | 18 (4 of the first-stage capacitor, 14 of cz) |
 
 The area is 2.7 times the plan's 15,000 um2, because the PMOS fingers are 80 um
 and 240 um tall and the instances keep their own rings. The whole integrator
@@ -338,6 +347,13 @@ bias of the wells and the noise equal those of the schematic to the printed
 digits (idd 28.9 uA to 31.4 uA, gmcm / gmff -0.508 at worst, noise 7.06 uVrms
 to 7.14 uVrms per side). The output common mode at ss_rclow moves from 5.4 mV
 to 5.6 mV.
+
+With the CMFB zero of section 1, `signoff run signoff/integrator.toml` at
+commit 4d26670 gives 51.85 dB to 52.44 dB, 5.966 MHz to 6.682 MHz and
+77.75 deg to 79.40 deg at the five corners, and 51.00 dB to 55.20 dB,
+6.134 MHz to 6.571 MHz and 78.41 deg to 78.62 deg over the ten samples. rz
+and cz carry only the common mode, so the differential rows move by less than
+0.02 dB, 0.001 MHz and 0.03 deg at the corners.
 
 ## 11. Offset
 

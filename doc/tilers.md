@@ -227,8 +227,14 @@ netlists agree terminal for terminal. The modes are listed below.
 | pair | two chains of n segments each in ABBA order, so that both have one centroid | a0, a1, b0, b1, sub |
 | dac | n taps and an R1 of n segments in parallel on each side, 4n segments | rp0, rp1, rn0, rn1, tp1_0 to tpn_1, tn1_0 to tnn_1, sub |
 
-The tiler takes the mode, the segment kind (tap or sense), the count, the cell
-name, the output folder and the leaf folder. Links between neighbours run on
+The tiler takes the mode, the segment kind (tap or sense), the count, the end
+kind (dummy, the default, or series), the cell name, the output folder and the
+leaf folder. With the end kind series, the two end positions hold unit
+segments instead of dummies and form one more chain e. Their upper heads are
+joined by a metal1 strap 0.3 um above the heads, and their lower heads are the
+ports e0 and e1, which follow a0 to b1 in the port list. The end segments keep
+the same width, length and pitch, so the inner segments see the same
+neighbours as with dummies. Links between neighbours run on
 metal1 along the heads. Links and buses between segments that are not
 neighbours run on metal2 tracks inside the heads, at most two in each row of
 heads.
@@ -245,8 +251,8 @@ ground. The substrate term then reads the quiet virtual ground on both sides.
 An odd tap count is refused.
 
 A count below one or not a whole number, an odd count for a pair or a DAC
-array, an unknown mode or kind and a missing leaf stop the tiler with an error
-before anything is written.
+array, an unknown mode, kind or end kind and a missing leaf stop the tiler
+with an error before anything is written.
 
 The instances of the sign-off configuration are listed below. Each passes drc,
 lvs with sizes and pex, and the centroid test holds the p and n groups of each
@@ -255,10 +261,11 @@ to one centroid.
 | Cell | Mode | Order | Kit devices | Area |
 |---|---|---|---|---|
 | res_dac | dac, tap, 6 | tp1 rn tn1 rp tp2 rn tn2 rp tp3 rn tn3 rp rp tn4 rn tp4 rp tn5 rn tp5 rp tn6 rn tp6 | 26 | 4,720 um2 |
-| res_sense | pair, sense, 2 | a b b a | 6 | 1,181 um2 |
+| res_sense | pair, sense, 2, ends series | e a b b a e | 6 | 1,195 um2 |
 
-The two arrays hold 32 kit resistor devices, dummies included, which is the
-cap of doc/sim_budget.md.
+The two arrays hold 32 kit resistor devices, dummies and end segments
+included, which is the cap of doc/sim_budget.md. The end chain of res_sense
+is the resistor of the CMFB zero (doc/integrator.md section 5).
 
 `make arrays` (`bash benches/arrays/run.sh build/arrays`) extracts res_dac,
 res_sense and mim_cap1 with `signoff extract`, counts their kit devices and
@@ -269,14 +276,17 @@ fail beyond 1 % of the design value, when R1 differs by more than 1 % from
 the six taps of its side in parallel, when a count differs, when the two
 arrays hold more than 32 resistor devices, when any kit device carries m= or
 mult= (ngspice drops both on these passives), and when a unit of res_dac runs
-from a port ending in 1 to one ending in 0. Table 4.1 gives the figures of
-`make arrays` at commit 32393a6.
+from a port ending in 1 to one ending in 0. The end chain of res_sense is held
+to two sense segments, 500 kOhm, in the same way. Table 4.1 gives the figures
+of `make arrays` at commit 32393a6, and the end chain from the same bench in
+`make test` at commit 4d26670.
 
 | Figure | p side | n side | Design | Check |
 |---|---|---|---|---|
 | each tap | 294.596 kOhm | 294.596 kOhm | 294.6 kOhm | -0.001 %, passes |
 | R1 | 49.0994 kOhm | 49.0994 kOhm | 49.10 kOhm, and the six taps in parallel | -0.001 % and +0.000 %, passes |
 | sense resistor | 500.002 kOhm | 500.002 kOhm | 500 kOhm | +0.000 %, passes |
+| end chain of res_sense | 500.002 kOhm | | 500 kOhm | +0.000 %, passes |
 | cap1 | 15.4087 pF | 15.4154 pF | 15.27 pF | +0.91 % and +0.95 %, passes |
 | kit devices | 26 in res_dac, 6 in res_sense, 102 in mim_cap1 | | 26, 6, 102, at most 32 resistors | passes |
 | multipliers, reversed units | 0, 0 | | 0, 0 | passes |
@@ -294,10 +304,18 @@ integrator datasheet must take cap1 from its own extraction.
 The MiM-array tiler tilers/mim_array.tcl builds two capacitors a and b of n
 tiles each from the mim_tile leaf, in four rows of n/2 tiles in ABBA order, so
 that both capacitors have their centroid at the centre of the array. A ring of
+tiles surrounds the rows. With the ring kind dummy, the default, these are
 dummy tiles (mim_tile_dummy, whose bottom plate runs out to a via3 that ties
-it to its top plate) surrounds the rows, with each dummy's tab turned away
-from the array. The dummy plates are joined on metal3 around the ring and form
-the port dum.
+it to its top plate), each with its tab turned away from the array, and their
+plates are joined on metal3 around the ring and form the port dum.
+
+With the ring kind capacitor the ring is a third capacitor of the same tiles.
+Its leaf, mim_tile_ring, runs the top plate out on metal4 past the bottom
+plate's rim to a via4 and a metal5 pad 1.5 um outside the tile, turned away
+from the array. A metal5 ring 1.6 um wide joins the pads, and a metal5 spur at
+mid-height takes it to a metal4 line right of the b lines, the port rt. The
+bottom plates stay joined on metal3 around the ring as the port rb. The inner
+tiles see the same neighbours in both kinds.
 
 Tiles of a row sit 1.6 um apart, and their bottom plates are joined on metal3.
 Neighbours on different nets keep metal3 at least 1.34 um from the other
@@ -313,20 +331,23 @@ capacitors of the integrator share no node.
 |---|---|
 | ta, ba | top and bottom plate of capacitor a |
 | tb, bb | top and bottom plate of capacitor b |
-| dum | dummy tiles, both plates |
+| dum | dummy tiles, both plates (ring kind dummy) |
+| rb, rt | bottom and top plates of the ring capacitor (ring kind capacitor) |
 
-The tiler takes the tile count of each capacitor, the cell name, the output
-folder and the leaf folder. A count below two, an odd count and a missing leaf
-stop it with an error before anything is written.
+The tiler takes the tile count of each capacitor, the ring kind (dummy or
+capacitor), the cell name, the output folder and the leaf folder. A count
+below two, an odd count, an unknown ring kind and a missing leaf stop it with
+an error before anything is written.
 
-The instances of the sign-off configuration are listed below. Both pass drc,
-lvs with sizes and pex, and the centroid test finds both capacitors' centroids
-equal to 0.001 nm.
+The instances of the sign-off configuration are listed below. Each passes drc,
+lvs with sizes and pex, and the centroid test finds the centroids of the two
+capacitors of mim_cap1 and of mim_small equal to 0.001 nm.
 
-| Cell | Tiles each | Dummy tiles | Size |
+| Cell | Tiles each | Ring | Size |
 |---|---|---|---|
-| mim_cap1 | 30 | 42 | 303.0 x 110.1 um, 33,359 um2 |
-| mim_small | 4 | 16 | 76.7 x 110.1 um, 8,445 um2 |
+| mim_cap1 | 30 | 42 dummy tiles | 303.0 x 110.1 um, 33,359 um2 |
+| mim_small | 4 | 16 dummy tiles | 76.7 x 110.1 um, 8,445 um2 |
+| ota_c1 | 2 | 14 tiles as a capacitor, 7.13 pF | 61.0 x 112.4 um, 6,858 um2 |
 
 `signoff extract signoff/integrator.toml mim_cap1` extracted the cap1 array,
 102 devices and 15 wiring capacitors, in 1.35 s and 1.70 s of wall time in two
