@@ -78,7 +78,8 @@ OTA_PARTS    := $(foreach entry,$(OTA_INSTANCES),$(TILE_BUILD)/$(word 1,$(subst 
                 $(TILE_BUILD)/res_sense.spice
 INTEGRATOR_PARTS := $(addprefix $(TILE_BUILD)/,$(addsuffix .spice,mim_cap1 res_dac dac_n dac_p))
 
-.PHONY: all build leaves tilers blocks signoff test study passives arrays ota model FORCE $(LEAVES) $(INSTANCE_NAMES)
+.PHONY: all build leaves tilers blocks signoff test study passives arrays ota noise model FORCE $(LEAVES) \
+        $(INSTANCE_NAMES)
 
 all: build signoff
 
@@ -185,6 +186,14 @@ ota: build
 	signoff sim $(SIGNOFF_CFG) ota_noise --schematic
 	bash benches/ota_sweep/run.sh $(BUILD)/ota_sweep
 	tclsh benches/ota_sweep/instances.tcl $(BLOCK_BUILD)/ota.spice ota 24 90
+
+# ------------------------------------------------------------------------------
+# Integrator noise: five corners, static case with trrandom and with trnoise
+# ------------------------------------------------------------------------------
+noise: build
+	signoff sim $(SIGNOFF_CFG) noise
+	signoff sim $(SIGNOFF_CFG) noise_static --corner tt
+	signoff sim $(SIGNOFF_CFG) noise_static_trnoise --corner tt
 
 # ------------------------------------------------------------------------------
 # Loop synthesis: the table against the reference and the bench constants

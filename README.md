@@ -24,6 +24,7 @@ project builds.
 | `make blocks` | OTA and integrator schematics and layouts from the tiler instances (doc/ota.md section 9, doc/integrator.md section 2) |
 | `make model` | loop synthesis against the reference and the modulator bench constants (doc/loop.md) |
 | `make ota` | OTA benches on the schematic at five corners, feedforward sweep, quarter-W copy and transistor count (doc/ota.md) |
+| `make noise` | integrator noise at five corners and the static noise case with trrandom and with trnoise at tt (doc/benches.md sections 3 to 5) |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that the
 open items of signoff/pending remain, and nothing else fails. CI runs
