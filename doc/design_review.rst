@@ -58,14 +58,22 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - Short-form SNDR does not see flicker noise below about 1.5 kHz
      - static noise case at tt, white source against .noise within 0.5 dB;
        full form once within 1 dB of the short form
-     - not yet built
+     - white source sized to the .noise integral over 20 Hz to 20 kHz:
+       the static case reads +0.070 dB against .noise at tt
+       (noise_static, ``signoff run signoff/integrator.toml`` at 871a8e9,
+       doc/benches.md section 4); the shaped source and the full form are
+       not yet built
    * - R6
      - OTA noise allowance costs more area than the limit
      - noise bench on the extracted integrator at every corner, 20 Hz to
        20 kHz and 1.46 kHz to 20 kHz
-     - extracted OTA: 7.06 to 7.14 uVrms per side at five corners against
-       8.4 uVrms (ota_noise, doc/ota.md sections 6 and 10); integrator bench
-       not yet built
+     - closed: the noise bench of the extracted integrator gives 21.29 to
+       21.93 uVrms over 20 Hz to 20 kHz and 16.43 to 17.16 uVrms over
+       1.46 kHz to 20 kHz at five corners, against the goal of 24.9 uVrms;
+       at tt the four resistors give 8.062 uVrms against 8.072 uVrms by hand
+       and the OTA 20.02 uVrms against twice ota_noise, 20.06 uVrms (noise,
+       ``signoff run signoff/integrator.toml`` at 871a8e9, test
+       noise_hand_extracted, doc/benches.md section 3)
    * - R7
      - Quarter-W input-pair fault does not fail the GBW row
      - the two quarter-W [[fault]] entries at tt, patched and unpatched
@@ -154,8 +162,11 @@ signoff/pending until that test has run in full.
        the noise grid (doc/sim_budget.md section 8.4); static noise case and
        short-form modulator run with trnoise
      - trnoise ran without error, but its draws change between runs with a
-       fixed seed, so PWL samples stand in as a stated deviation; the
-       modulator runs are open
+       fixed seed (two static runs at tt read -0.28 dB and +0.96 dB), so the
+       gated static case and short form use trrandom, stated as a deviation
+       in doc/benches.md section 5; the test noise_static_repeat runs the
+       static deck twice under one seed and finds the record unchanged; the
+       full form with trnoise is open
    * - R17
      - Unequal second-order distortion of the two R1 sides
      - terminal order of the p and n units in the extracted DAC array
@@ -204,3 +215,88 @@ Case 1 was run on a synthetic netlist with the planned counts of every device
 kind. With the 378 short kit segments of the first plan a run took 150 to 220
 minutes, so the plan moved to 32 long resistor devices. Section 8 of
 doc/sim_budget.md holds the timing of that plan.
+
+4. Findings of the review of the modulator bench plan
+=====================================================
+
+The review of the plan for the noise sizing, the static case, the modulator
+bench and its budget raised the findings R18 to R22. Each stays in
+signoff/pending until its test has run in full.
+
+.. list-table:: Findings R18 to R22
+   :header-rows: 1
+   :widths: 6 24 40 30
+
+   * - No.
+     - Finding
+     - Test or run that shows it
+     - State
+   * - R18
+     - Loop with the integrator as built falls below 76 dB at the
+       low-passive corners
+     - loop script's corner table with the fitted lag and the RC spread;
+       modulator bench SNDR at five corners
+     - not yet built
+   * - R19
+     - Static noise case cannot tell a correct source from one a factor of 2
+       off
+     - static case at tt, each bin referred to the input through
+       ``|H(f)|^2``, eight records of 8192 clocks; a copy with the
+       source doubled in power must fail
+     - closed: the static case reads +0.070 dB against .noise with a
+       scatter of 0.39 dB (115 effective bins), and the fault
+       noise_source_doubled is caught at +3.08 dB (``signoff run
+       signoff/integrator.toml`` at 871a8e9, doc/benches.md section 4)
+   * - R20
+     - Unclamped ideal states run away during start-up
+     - modulator bench peak states at five corners and its run at ss_rchigh
+     - not yet built
+   * - R21
+     - CI budget on two cores
+     - a timed CI run on two cores, in the simulation-budget datasheet
+     - CI without the modulator bench timed at 44.8 minutes on two cores
+       (doc/sim_budget.md section 9); the modulator runs are not yet in
+   * - R22
+     - Short-form scatter and window
+     - spectrum script's tests on synthetic records and the full-form
+       comparison above 732 Hz
+     - not yet built
+
+5. Findings of the review of the rival bias
+===========================================
+
+The review of the rival bias over temperature (plan section 12) raised the
+findings R23 to R27. The rival is not built, so each finding is open in
+signoff/pending.
+
+.. list-table:: Findings R23 to R27
+   :header-rows: 1
+   :widths: 6 24 40 30
+
+   * - No.
+     - Finding
+     - Test or run that shows it
+     - State
+   * - R23
+     - Header and footer in series leave the output common mode no DC path
+     - the rival's operating point and cm_loop at five corners and the
+       crossings
+     - not yet built
+   * - R24
+     - Headroom of the header with the constant reference
+     - the rival's ota_ac and integ at the crossings, with the header's
+       drain-source voltage
+     - not yet built
+   * - R25
+     - Header bias mirror at the cold slow corner
+     - the rival's ota_op at ss, -40 C, 1.14 V with the sink's drain voltage
+     - not yet built
+   * - R26
+     - Well clamps against the supply rails
+     - the rival's startup bench at the crossings, forward bias against the
+       local rails
+     - not yet built
+   * - R27
+     - CMFB drive against the p-well junctions
+     - the rival's cm_loop at ss and fs with the CMFB output current
+     - not yet built

@@ -50,19 +50,19 @@ run_case noise_units_two_kinds pass --says "xunit_1 unit_1 unit_bias 0 sky130_fd
 inject_case() {  # units_log
     $resistors inject $noise_cases/small.spice integrator "$1" | grep -E '^[vrf]body_'
 }
-run_case noise_inject_good pass --says "fbody_x1 inp xdut.vgp vbody_x1 1" -- inject_case $noise_cases/units_good.log
-run_case noise_inject_ground pass --says "rbody_x5 body_x5 0 2.5000076873e+05" -- inject_case $noise_cases/units_good.log
+run_case noise_inject_good pass --says "fbody_x1 inp xdut.vgp vbody_x1 1" -- inject_case $noise_cases/units_good.txt
+run_case noise_inject_ground pass --says "rbody_x5 body_x5 0 2.5000076873e+05" -- inject_case $noise_cases/units_good.txt
 inject_no_dummy() {
-    ! inject_case $noise_cases/units_good.log | grep -q 'x6' && echo "no source on the dummy"
+    ! inject_case $noise_cases/units_good.txt | grep -q 'x6' && echo "no source on the dummy"
 }
 run_case noise_inject_no_dummy pass --says "no source on the dummy" -- inject_no_dummy
 run_case noise_inject_missing fail --says "expected one value of unit_1_ohm, found 0" -- \
-    inject_case $noise_cases/units_missing.log
+    inject_case $noise_cases/units_missing.txt
 run_case noise_inject_twice fail --says "expected one value of unit_1_ohm, found 2" -- \
-    inject_case $noise_cases/units_twice.log
-run_case noise_inject_garbled fail --says "is not a resistance" -- inject_case $noise_cases/units_garbled.log
-run_case noise_inject_negative fail --says "is not a resistance" -- inject_case $noise_cases/units_negative.log
-run_case noise_inject_no_log fail --says "cannot read" -- inject_case $noise_cases/units_none.log
+    inject_case $noise_cases/units_twice.txt
+run_case noise_inject_garbled fail --says "is not a resistance" -- inject_case $noise_cases/units_garbled.txt
+run_case noise_inject_negative fail --says "is not a resistance" -- inject_case $noise_cases/units_negative.txt
+run_case noise_inject_no_log fail --says "cannot read" -- inject_case $noise_cases/units_none.txt
 
 # ------------------------------------------------------------------------------
 # Split by class
@@ -96,15 +96,15 @@ sizing() {  # log
 # 21.588 uVrms over 19,980 Hz is 152.73 nV/rtHz, and at 4 MHz s = 215.99 uV
 sizing_good() {
     local sigma
-    sigma=$(sizing $noise_cases/source_good.log) || return 1
+    sigma=$(sizing $noise_cases/source_good.txt) || return 1
     awk -v sigma="$sigma" 'BEGIN { if (sigma + 0 != sigma || sigma < 215.98 || sigma > 216.00) exit 1; print "sigma " sigma " uV" }'
 }
 run_case noise_sizing_good pass --says "sigma 215.988" -- sizing_good
 # twice the power gives sqrt(2) times the sigma
 sizing_doubled() {
     local single double
-    single=$(sizing $noise_cases/source_good.log) || return 1
-    double=$(sizing $noise_cases/source_doubled.log) || return 1
+    single=$(sizing $noise_cases/source_good.txt) || return 1
+    double=$(sizing $noise_cases/source_doubled.txt) || return 1
     awk -v single="$single" -v double="$double" 'BEGIN {
         ratio = double / single
         printf "ratio %.6f\n", ratio
@@ -113,21 +113,21 @@ sizing_doubled() {
 }
 run_case noise_sizing_doubled pass --says "ratio 1.4142" -- sizing_doubled
 sizing_include() {
-    tclsh benches/noise/source.tcl $noise_cases/source_good.log "$noise_tmp/source.inc" >/dev/null || return 1
+    tclsh benches/noise/source.tcl $noise_cases/source_good.txt "$noise_tmp/source.inc" >/dev/null || return 1
     grep -E '^\.param noise_(sigma|density) = ' "$noise_tmp/source.inc"
 }
 run_case noise_sizing_include pass --says ".param noise_sigma = 0.000215988" -- sizing_include
-run_case noise_sizing_top pass --says "source_sigma_uv" -- tclsh benches/noise/source.tcl $noise_cases/source_top.log
+run_case noise_sizing_top pass --says "source_sigma_uv" -- tclsh benches/noise/source.tcl $noise_cases/source_top.txt
 for bad in missing:"found 0" twice:"found 2" garbled:"is not a noise voltage" zero:"is not a noise voltage" \
            negative:"is not a noise voltage" nan:"is not a noise voltage" past_top:"is not a noise voltage"; do
     run_case "noise_sizing_${bad%%:*}" fail --says "${bad#*:}" -- \
-        tclsh benches/noise/source.tcl "$noise_cases/source_${bad%%:*}.log" "$noise_tmp/bad_${bad%%:*}.inc"
+        tclsh benches/noise/source.tcl "$noise_cases/source_${bad%%:*}.txt" "$noise_tmp/bad_${bad%%:*}.inc"
 done
-run_case noise_sizing_no_log fail --says "cannot read" -- tclsh benches/noise/source.tcl $noise_cases/source_none.log
+run_case noise_sizing_no_log fail --says "cannot read" -- tclsh benches/noise/source.tcl $noise_cases/source_none.txt
 # a failed sizing leaves no include behind
 sizing_no_include() {
     rm -f "$noise_tmp/left.inc"
-    tclsh benches/noise/source.tcl $noise_cases/source_garbled.log "$noise_tmp/left.inc"
+    tclsh benches/noise/source.tcl $noise_cases/source_garbled.txt "$noise_tmp/left.inc"
     [ ! -e "$noise_tmp/left.inc" ] && echo "no include written"
 }
 run_case noise_sizing_no_include pass --says "no include written" -- sizing_no_include

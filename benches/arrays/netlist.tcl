@@ -8,30 +8,19 @@
 # the tiler's order.
 
 source [file join [file dirname [info script]] .. passives passives.tcl]
+source [file join [file dirname [info script]] .. lib netlist.tcl]
 
 if {[llength $argv] != 2} {
     passives::fail "usage: tclsh netlist.tcl NETLIST CELL"
 }
 lassign $argv path cell
-if {[catch {open $path} channel]} {
-    passives::fail "cannot read $path"
+if {[catch {netlist::lines $path} joined]} {
+    passives::fail $joined
 }
-set lines [split [read $channel] "\n"]
-close $channel
 
 # ------------------------------------------------------------------------------
 # Subcircuit
 # ------------------------------------------------------------------------------
-
-# continuation lines joined to the line before
-set joined {}
-foreach line $lines {
-    if {[string match "+*" $line] && [llength $joined]} {
-        lset joined end "[lindex $joined end] [string range $line 1 end]"
-    } else {
-        lappend joined $line
-    }
-}
 
 set ports ""
 set inside 0

@@ -5,8 +5,7 @@
 # R1 and the DAC taps are referred to the input without gain, so the four
 # resistors give sqrt(4 (4kTR) B): 8.07 uVrms for 49.10 kOhm at 300 K over
 # 20 Hz to 20 kHz. The OTA enters with a noise gain of 1 + R1/Rdac = 2, so its
-# share is twice the differential figure of ota_noise. Reads the lines that
-# `signoff sim` prints for the noise and ota_noise benches at one corner.
+# share is twice the differential figure of ota_noise.
 
 proc fail {message} {
     puts "FAIL hand: $message"

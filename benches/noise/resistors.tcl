@@ -8,10 +8,8 @@
 # the whole unit back as a current across its terminals, from a noisy resistor
 # of the unit's value, measured at the operating point, that drives a zero-volt
 # source whose current is mirrored.
-#
-#   tclsh resistors.tcl units   NETLIST CELL HEADER   reference units deck
-#   tclsh resistors.tcl inject  NETLIST CELL UNITS_LOG  noise current sources
-#   tclsh resistors.tcl classes NETLIST CELL          device classes
+
+source [file join [file dirname [info script]] .. lib netlist.tcl]
 
 proc fail {message} {
     puts stderr "error: $message"
@@ -43,19 +41,8 @@ if {$mode ne "classes" && $extra eq ""} {
 # Netlist
 # ------------------------------------------------------------------------------
 
-if {[catch {open $netlist} channel]} {
-    fail "cannot read $netlist"
-}
-set lines [split [read $channel] "\n"]
-close $channel
-
-set joined {}
-foreach line $lines {
-    if {[string match "+*" $line] && [llength $joined]} {
-        lset joined end "[lindex $joined end] [string range $line 1 end]"
-    } else {
-        lappend joined $line
-    }
+if {[catch {netlist::lines $netlist} joined]} {
+    fail $joined
 }
 
 set ports {}

@@ -2,9 +2,6 @@
 # ------------------------------------------------------------------------------
 # run.sh : noise bench and static noise case of the integrator
 # ------------------------------------------------------------------------------
-# Usage: run.sh noise | static [trrandom|trnoise [RECORDS [POINTS]]]. Runs from
-# signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST (flat, as extracted) and
-# SIGNOFF_DIR set, and prints figures.
 set -u
 
 here=$(cd "$(dirname "$0")" && pwd)
@@ -12,6 +9,7 @@ root=$(cd "$here/../.." && pwd)
 # shellcheck source=benches/lib/common.sh
 source "$root/benches/lib/common.sh"
 
+# Mode, source form and length of the static record in clocks
 mode=${1:-}
 form=${2:-trrandom}
 records=${3:-8}
@@ -28,6 +26,7 @@ esac
 [[ $records =~ ^[1-9][0-9]*$ ]] || fail "RECORDS must be a whole number, not $records"
 [[ $points =~ ^[1-9][0-9]*$ ]] && [ "$points" -ge 1024 ] || fail "POINTS must be a whole number of at least 1024, not $points"
 
+# The netlist must be flat, as extracted
 for variable in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR; do
     [ -n "${!variable:-}" ] || fail "$variable is not set"
 done

@@ -5,8 +5,7 @@
 # A value of variance s^2 held for one clock T has a one-sided density of
 # 2 s^2 T well below the clock rate, so a white density S over the band takes
 # s = sqrt(S Fs / 2). S is the .noise integral over the band divided by its
-# width. Reads the one line 'total_uv = X' of the noise deck's log, prints
-# the density and s, and writes '.param noise_sigma' into INCLUDE if given.
+# width.
 
 proc fail {message} {
     puts stderr "error: $message"

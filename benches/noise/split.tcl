@@ -2,11 +2,8 @@
 # split.tcl : integrated noise of the integrator by device class
 # ------------------------------------------------------------------------------
 
-# Reads the integrated input-referred noise of every device (devices.txt,
-# 'print all' of ngspice's integrated-noise plot) and the classes of the
-# cell's devices (resistors.tcl classes), and prints the rms of each class.
-# Every integral must belong to a device of the cell, and the classes must
-# add up to the total.
+# Every integral of ngspice's integrated-noise plot must belong to a device
+# of the cell, and the classes must add up to the total.
 
 proc fail {message} {
     puts stderr "error: $message"

@@ -1,10 +1,7 @@
 # ------------------------------------------------------------------------------
 # static.py : static noise record referred to the input against .noise
 # ------------------------------------------------------------------------------
-"""Splits the record of the held integrator into records of equal length,
-windows each with a 4-term Blackman-Harris window, refers every bin of the
-output to the input through |H(f)|^2 of the .ac run, averages the bins of the
-band and compares the density with that of the .noise run."""
+"""Static noise record of the held integrator against the .noise density."""
 
 import argparse
 import re

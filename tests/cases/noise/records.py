@@ -1,9 +1,8 @@
 # ------------------------------------------------------------------------------
 # records.py : test case, synthetic static-case files from a known filter
 # ------------------------------------------------------------------------------
-"""White samples of a known variance through a one-pole low-pass at the
-clock rate, with the transfer on the grid of the static case and the source
-include, written as the static bench writes them."""
+"""White samples through a one-pole low-pass, written as the static bench
+writes its record, transfer and source include."""
 
 import argparse
 import os

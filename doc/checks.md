@@ -85,3 +85,9 @@ fault on a goal. The same reader gives the CMFB margin case
 integrator_cmfb_margin (doc/integrator.md section 5). The cases of
 tests/test_integrator.sh put a value just past each bound, the extreme first
 and last in the file, a garbled value, a missing figure and a missing file.
+
+checks/static_window.sh runs the static noise case on the extracted
+integrator at tt and applies the window of -1 dB to +1 dB to static_ratio_db,
+the window of the goals on spec.noise_static_low and spec.noise_static_high.
+It stands in for those goals in the fault noise_source_doubled
+(doc/benches.md section 4).

@@ -385,5 +385,6 @@ of the extracted netlist (section 8) is open, and the timed runs were made
 before the CMFB zero was added. The start-up now settles in up to 59 us
 (section 6), which the held start of the modulator bench must cover. The
 damping of the CMFB loop keeps 9 % over its goal at ff_rclow, where the zero
-sits highest. The noise of the integrator, the static noise case and the
-crossings are not yet run.
+sits highest. The crossings are not yet run. The noise of the integrator
+(21.29 to 21.93 uVrms at five corners against the budget of 24.9 uVrms) and
+the static noise case are given in doc/benches.md sections 3 and 4.

@@ -454,3 +454,46 @@ It was the same in both repeats.
 | tt | 31.64 uA | 9.51 uA | -0.659 V to -0.356 V | 0.448 V to 0.456 V | 0.239 V | 0.966 V |
 | ss | 30.40 uA | 9.38 uA | -0.678 V to -0.386 V | 0.455 V to 0.460 V | 0.282 V | 0.924 V |
 | ff | 32.64 uA | 9.47 uA | -0.645 V to -0.336 V | 0.444 V to 0.457 V | 0.191 V | 1.011 V |
+
+## 9. Noise bench and static case
+
+The noise bench and the static noise case (doc/benches.md sections 3 and 4)
+were timed with the benches of commit 871a8e9, each on one core of its own
+while a CI run used two others, by `/usr/bin/time signoff sim
+signoff/integrator.toml noise --corner tt` and the same for noise_static.
+
+| Run | Wall time | Content |
+|---|---|---|
+| noise, one corner | 15.2 s | three .noise sweeps (3 points, 3,000 points, 1,130 points) and the reference units |
+| noise_static, tt | 466.8 s | the noise run, .ac of 768 points, 66,560 clocks of transient and the analysis |
+
+The same static case took 372 s to 384 s in three earlier runs of the same
+sources with three runs on six cores, so the machine moves it by about 25 %.
+The transient of the static case takes 4.46 time points and 8.9 Newton
+iterations a clock (a scratch run of 2,048 clocks with `rusage all`, 9,135
+points, 18,268 iterations, 11.6 s). ngspice restarts its step at a tenth of
+the interval after every breakpoint, and the source steps once a clock, so
+about four points a clock is the least that the step control allows. An
+iteration costs 0.64 ms, against about 0.5 ms in the modulator timing of
+section 8.7, and 7.4 s of the 11.6 s go to the device load. In a scratch copy
+with the 32 kit resistors replaced by linear ones the load took 2.3 s and
+the run 4.2 s, so the behavioural bodies of the kit resistors cost about two
+thirds of the run. With `.options bypass=1` the load took 6.8 s. Neither
+change is used, because the static case must run the kit models.
+
+The static case runs three times in CI: in the spec check, and on the clean
+and the patched copy of the fault noise_source_doubled. The fault's two runs
+follow one another, so they take about 15 minutes of wall time whatever the
+number of cores. The noise bench adds five runs of 15 s.
+
+A CI run of commit 871a8e9 on a clean clone under `taskset -c 0,1 bash
+.ci/run` took 2690 s (44.8 minutes), against 1091 s at commit 5af43b2 before
+the noise benches, both with other runs on the remaining six cores. The
+sign-off run took 823 s in the spec check (310 s before) and 1378 s in the
+faults (463 s before), whose entries run one after another. In that run 17
+cases of tests/test_noise.sh failed within milliseconds for want of fixture
+files that the commit had left out, and the time is otherwise that of the
+present tests. This leaves about 3 minutes of the plan's budget of 48 minutes
+on two cores. The modulator bench of the next issues adds ten runs of about
+7 to 8 minutes each (section 8.7), which do not fit beside the present runs,
+so the budget is taken up again with that bench.
