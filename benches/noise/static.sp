@@ -44,7 +44,7 @@ vdn6 dn6 0 {vdd}
 * Inputs on vcm, DC servo and the noise source
 * ------------------------------------------------------------------------------
 * The source steps at mid-clock and the record is read at the clock instants,
-* half a clock from every step, as in the modulator bench.
+* half a clock from every step, as the plan sets for the modulator bench.
 vsig   sig   0 dc 0 ac 1
 gservo 0     servo outp outn 3m
 cservo servo 0 1
