@@ -8,7 +8,10 @@
 # resistors such as "rp0+tp1_0 rn0+tn1_0") and RUN_DIR. The cell is flattened
 # and extracted. Each transistor, resistor or MiM capacitor belongs to the
 # group with a net on one of its terminals; a dummy, whose source and drain
-# or both ends are one net, belongs to none. The centroid of a group is the
+# or both ends are one net, belongs to none. A resistor chain is one group:
+# from a resistor of a group the group goes on through the resistor's other
+# end while that net joins exactly two resistor ends and nothing else, so
+# that one end net names the whole chain. The centroid of a group is the
 # area-weighted centre of its gate, body or plate regions. The test fails
 # when two centroids differ by more than one manufacturing grid in x or in y.
 
@@ -153,36 +156,106 @@ proc region_of {rects x y} {
     return $members
 }
 
-set devices 0
-set members [dict create]
-foreach group $groups {
-    dict set members $group {}
-}
+# devices of the extraction: model, position, kind, terminals
+set devices {}
 foreach line [split $ext "\n"] {
     if {![regexp {^device\s+\S+\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+-?\d+\s+-?\d+\s+(.*)$} $line -> model x y rest]} {
         continue
     }
-    incr devices
     set nets [regexp -all -inline {"[^"]*"} $rest]
     set nets [lmap net $nets {string trim $net \"}]
     if {[string match *cap_mim* $model]} {
+        set kind capacitor
         set terminals [lrange $nets 0 1]
         set shorted [expr {[lindex $terminals 0] eq [lindex $terminals 1]}]
     } elseif {[string match *res_* $model]} {
         # substrate, body, then the two ends
+        set kind resistor
         set terminals [lrange $nets 2 3]
         set shorted [expr {[lindex $terminals 0] eq [lindex $terminals 1]}]
     } else {
         # substrate, gate, source, drain
+        set kind transistor
         set terminals [lrange $nets 1 3]
         set shorted [expr {[lindex $nets 2] eq [lindex $nets 3]}]
     }
+    lappend devices [list $model $x $y $kind $terminals $shorted]
+}
+if {[llength $devices] == 0} {
+    fail "$cell holds no device"
+}
+
+# terminals on each net, and the nets that the groups name
+set degree [dict create]
+set resistor_ends [dict create]
+foreach device $devices {
+    lassign $device model x y kind terminals shorted
+    foreach net $terminals {
+        dict incr degree $net
+        if {$kind eq "resistor"} {
+            dict incr resistor_ends $net
+        }
+    }
+}
+set named [dict create]
+foreach group $groups {
+    foreach net [split $group +] {
+        if {[dict exists $named $net]} {
+            fail "net $net is named by groups [dict get $named $net] and $group"
+        }
+        dict set named $net $group
+    }
+}
+
+# Chain interior: a net of exactly two resistor ends and no other terminal
+proc chain_interior {net} {
+    global degree resistor_ends named
+    return [expr {![dict exists $named $net] && [dict exists $resistor_ends $net]
+                  && [dict get $resistor_ends $net] == 2 && [dict get $degree $net] == 2}]
+}
+
+# nets of each group, grown along its resistor chains
+set reach [dict create]
+foreach group $groups {
+    set nets [split $group +]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach device $devices {
+            lassign $device model x y kind terminals shorted
+            if {$kind ne "resistor" || $shorted} {
+                continue
+            }
+            lassign $terminals end0 end1
+            foreach {inside outside} [list $end0 $end1 $end1 $end0] {
+                if {$inside in $nets && $outside ni $nets && [chain_interior $outside]} {
+                    lappend nets $outside
+                    set grown 1
+                }
+            }
+        }
+    }
+    foreach net $nets {
+        if {[dict exists $reach $net] && [dict get $reach $net] ne $group} {
+            fail "net $net lies on the chains of groups [dict get $reach $net] and $group"
+        }
+        dict set reach $net $group
+    }
+    dict set chain_nets $group $nets
+}
+
+set members [dict create]
+foreach group $groups {
+    dict set members $group {}
+}
+foreach device $devices {
+    lassign $device model x y kind terminals shorted
     if {$shorted} {
         continue
     }
     set owners {}
     foreach group $groups {
-        foreach net [split $group +] {
+        foreach net [dict get $chain_nets $group] {
             if {$net in $terminals} {
                 lappend owners $group
                 break
@@ -200,9 +273,6 @@ foreach line [split $ext "\n"] {
         fail "$model at ($x, $y): no gate or plate region under it"
     }
     dict lappend members [lindex $owners 0] $region
-}
-if {$devices == 0} {
-    fail "$cell holds no device"
 }
 
 # ------------------------------------------------------------------------------

@@ -10,7 +10,8 @@ import numpy as np
 
 from synthesis import (SynthesisError, synthesize_ntf, evaluate, realize_ciff, dt_to_ct,
                        fir_feedforward, compensation, input_resistor, integrator_cap, walden_fom)
-from simulate import tone, simulate_dt, simulate_fir, sqnr
+from simulate import tone, simulate_dt, simulate_fir
+from spectrum import SpectrumError, sndr
 
 # ------------------------------------------------------------------------------
 # Reference values: first reference document, by section and table
@@ -79,6 +80,10 @@ def parse(argv):
     if not 0 < args.bin < args.points / (2 * args.osr):
         parser.error(f"--bin {args.bin} lies outside the band")
     return args
+
+
+def sqnr(bits, args):
+    return sndr(bits, args.bin, fs=args.fs, high=args.fs / (2.0 * args.osr))["sndr_db"]
 
 
 def row(rows, name, quantity, value, unit="", key=None, note=""):
@@ -156,17 +161,17 @@ def main(argv):
     # simulations at -6.02 dBFS
     u = tone(args.points, args.osr, args.bin, 0.5)
     bits_dt, peak_dt = simulate_dt(a_dt, g, u)
-    sqnr_dt, _ = sqnr(bits_dt, args.osr, args.bin)
+    sqnr_dt = sqnr(bits_dt, args)
     row(rows, "sqnr_dt", "SQNR of the DT loop, dB", sqnr_dt, note=f"{args.points} points, bin {args.bin}")
     bits_plain, _ = simulate_dt(a_plain, 0.0, u)
-    sqnr_plain, _ = sqnr(bits_plain, args.osr, args.bin)
+    sqnr_plain = sqnr(bits_plain, args)
     row(rows, "sqnr_plain", "SQNR of the DT loop, zeros at DC, dB", sqnr_plain, key="sqnr_plain",
         note="the reference's first loop")
     noise_plain = REFERENCE_TONE_RMS / 10.0 ** (sqnr_plain / 20.0) * 1e6
     row(rows, "noise_plain", "in-band quantisation noise, zeros at DC, uVrms", noise_plain, key="noise_quant",
         note="DT loop at the reference's tone of 0.177 Vrms (eq. 3.22)")
     bits_fir, peak_fir = simulate_fir(a_fir, g, cc, args.taps, u)
-    sqnr_fir, _ = sqnr(bits_fir, args.osr, args.bin)
+    sqnr_fir = sqnr(bits_fir, args)
     row(rows, "sqnr_fir", "SQNR of the FIR loop, dB", sqnr_fir, note=f"{args.points} points, bin {args.bin}")
     noise_ref = REFERENCE_TONE_RMS / 10.0 ** (sqnr_fir / 20.0) * 1e6
     row(rows, "noise_quant", "in-band quantisation noise, uVrms", noise_ref, key="noise_quant",
@@ -180,7 +185,7 @@ def main(argv):
     for level_db in (-20.0, -12.0, -9.0, -6.02, -4.0, -3.0, -2.0):
         amplitude = 10.0 ** (level_db / 20.0)
         bits, _ = simulate_fir(a_fir, g, cc, args.taps, tone(args.points, args.osr, args.bin, amplitude))
-        value, _ = sqnr(bits, args.osr, args.bin)
+        value = sqnr(bits, args)
         if value > best[0]:
             best = (value, level_db)
     row(rows, "sqnr_peak", "peak SQNR of the FIR loop, dB", best[0], note=f"at {best[1]:g} dBFS")
@@ -208,7 +213,7 @@ def main(argv):
             note="kept by the scaling")
 
     bits_s, _ = simulate_fir(a_scaled, g_scaled, cc, args.taps, u, c=c_scaled, swing=args.swing)
-    sqnr_s, _ = sqnr(bits_s, args.osr, args.bin)
+    sqnr_s = sqnr(bits_s, args)
     row(rows, "sqnr_scaled", "SQNR of the scaled FIR loop with the swing limit, dB", sqnr_s)
 
     # c1 sweep with the compensation kept and the swing limited (R8)
@@ -217,7 +222,7 @@ def main(argv):
         for factor in (0.5, 0.75, 0.767, 1.0, 1.25, 1.329, 1.5, 1.875, 2.0, 2.5):
             c_sweep = (c_scaled[0] * factor, c_scaled[1], c_scaled[2])
             bits, _ = simulate_fir(a_scaled, g_scaled, cc, args.taps, u, c=c_sweep, swing=args.swing)
-            value, _ = sqnr(bits, args.osr, args.bin)
+            value = sqnr(bits, args)
             notes = {0.767: "passives at ss_rchigh", 1.329: "passives at ff_rclow",
                      1.875: "cap1 of 16 tiles in place of 30"}
             row(rows, f"sweep_{factor:g}", f"SQNR with c1 x {factor:g}, dB", value, note=notes.get(factor, ""))
@@ -259,6 +264,6 @@ def write_constants(path, args, c_scaled, a_scaled, g_scaled, cc):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except SynthesisError as error:
+    except (SynthesisError, SpectrumError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

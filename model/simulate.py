@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# simulate.py : DT and FIR-DAC loop simulation, SQNR
+# simulate.py : DT and FIR-DAC loop simulation
 # ------------------------------------------------------------------------------
 
 import numpy as np
@@ -66,18 +66,3 @@ def simulate_fir(a_coeffs, g, cc, taps, u, c=(1.0, 1.0, 1.0), swing=None):
             x = np.clip(x, -swing, swing)
         peak = np.maximum(peak, np.abs(x))
     return bits, peak
-
-
-def sqnr(bits, osr, bin_index, guard=2):
-    """SQNR in dB and the in-band noise power relative to a full-scale
-    sine, from a Hann-windowed FFT of the whole record."""
-    points = len(bits)
-    window = np.hanning(points)
-    spectrum = np.abs(np.fft.rfft(bits * window)) ** 2
-    band = int(points / (2 * osr))
-    signal_bins = range(bin_index - guard, bin_index + guard + 1)
-    signal = sum(spectrum[k] for k in signal_bins)
-    noise = sum(spectrum[k] for k in range(1, band + 1) if k not in signal_bins)
-    if noise <= 0.0 or signal <= 0.0:
-        raise SynthesisError("the spectrum holds no signal or no noise in the band")
-    return 10.0 * np.log10(signal / noise), noise / signal

@@ -117,7 +117,7 @@ run_case arrays_centroid_res_dac_two pass --says "PASS centroid" -- \
     centroid res_t "$array_tiles/dac2:build/leaves" "rp0+tp1_0+tp2_0 rn0+tn1_0+tn2_0" "$TEST_TMP/centroid/res_dac_two"
 run_case arrays_centroid_res_sense pass --says "PASS centroid" -- \
     centroid res_sense build/tilers:build/leaves "a0+a1 b0+b1" "$TEST_TMP/centroid/res_sense"
-run_case arrays_centroid_res_sense_halves fail --says "differ by 1690.000 nm" -- \
+run_case arrays_centroid_res_sense_halves pass --says "PASS centroid" -- \
     centroid res_sense build/tilers:build/leaves "a0 b0" "$TEST_TMP/centroid/res_sense_halves"
 run_case arrays_centroid_res_taps_apart fail --says "centroids of" -- \
     centroid res_dac build/tilers:build/leaves "tp1_0 tn1_0" "$TEST_TMP/centroid/res_taps_apart"

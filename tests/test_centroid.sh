@@ -42,3 +42,59 @@ run_case centroid_no_layout fail --says "no layout" -- centroid pair_p_cc "$TEST
 run_case centroid_garbled_layout fail -- centroid garbled tests/cases/centroid "ga gb" "$TEST_TMP/centroid/garbled"
 run_case centroid_one_group fail --says "at least two groups" -- centroid pair_p_cc build/tilers:build/leaves "ga" "$TEST_TMP/centroid/one"
 run_case centroid_group_twice fail --says "named twice" -- centroid pair_p_cc build/tilers:build/leaves "ga ga" "$TEST_TMP/centroid/twice"
+
+# ------------------------------------------------------------------------------
+# Resistor chains and the array instances
+# ------------------------------------------------------------------------------
+
+# one resistor array tiled from a copy of the tilers, with or without a patch
+patched_array() {  # patch count name dir
+    local patch=$1 dir=$4
+    rm -rf "$dir"
+    mkdir -p "$dir/src" "$dir/out"
+    cp -r tilers leaves "$dir/src/"
+    if [ -n "$patch" ]; then
+        patch -s -p1 -d "$dir/src" <"$patch" || return 2
+    fi
+    TILER=resistor_array TILER_ARGS="pair sense $2 series $3 $dir/out $ROOT/build/leaves" \
+        magic_batch "$dir/src/tilers/lib/run.tcl" || return 2
+}
+
+chain_case() {  # patch count nets
+    local dir=$TEST_TMP/centroid/chain_$2_$(basename "${1:-clean}" .patch)
+    patched_array "$1" "$2" res_chain "$dir" || return 2
+    centroid res_chain "$dir/out:build/leaves" "$3" "$dir/run"
+}
+
+# a chain by one end net, by both, by its far end
+run_case centroid_chain_sense_a0_b0 pass --says "PASS centroid" -- \
+    centroid res_sense build/tilers:build/leaves "a0 b0" "$TEST_TMP/centroid/sense_a0_b0"
+run_case centroid_chain_sense_far_ends pass --says "PASS centroid" -- \
+    centroid res_sense build/tilers:build/leaves "a1 b1" "$TEST_TMP/centroid/sense_far_ends"
+run_case centroid_chain_sense_with_ends pass --says "PASS centroid" -- \
+    centroid res_sense build/tilers:build/leaves "a0 b0 e0" "$TEST_TMP/centroid/sense_with_ends"
+run_case centroid_chain_two_segments pass --says "2 devices" -- chain_case "" 2 "a0 b0"
+run_case centroid_chain_four_segments pass --says "4 devices" -- chain_case "" 4 "a0 b0"
+
+# three segments a chain in a b b a a b, a third of the 1690 nm pitch apart
+run_case centroid_chain_three_segments fail --says "differ by 563.333 nm" -- \
+    chain_case tests/cases/centroid/pair_odd.patch 3 "a0 b0"
+
+# a planted pair in a a b b, two pitches apart
+run_case centroid_chain_planted_aabb fail --says "differ by 3380.000 nm" -- \
+    chain_case tests/cases/centroid/pair_aabb.patch 2 "a0 b0"
+
+# a group that names a net of another group
+run_case centroid_chain_both_ends_apart fail --says "lies on the chains of groups a0 and a1" -- \
+    centroid res_sense build/tilers:build/leaves "a0 a1" "$TEST_TMP/centroid/sense_both_ends"
+run_case centroid_chain_net_named_twice fail --says "net a1 is named by groups a0+a1 and a1" -- \
+    centroid res_sense build/tilers:build/leaves "a0+a1 a1" "$TEST_TMP/centroid/sense_named_twice"
+
+# DAC and MiM arrays
+run_case centroid_res_dac_sides pass --says "PASS centroid" -- \
+    centroid res_dac build/tilers:build/leaves \
+    "rp0+tp1_0+tp2_0+tp3_0+tp4_0+tp5_0+tp6_0 rn0+tn1_0+tn2_0+tn3_0+tn4_0+tn5_0+tn6_0" "$TEST_TMP/centroid/dac_sides"
+run_case centroid_mim_cap1 pass --says "PASS centroid" -- \
+    centroid mim_cap1 build/tilers:build/leaves "ta tb" "$TEST_TMP/centroid/cap1_ta_tb"
+run_case centroid_mim_small pass --says "PASS centroid" -- \
+    centroid mim_small build/tilers:build/leaves "ta tb" "$TEST_TMP/centroid/small_ta_tb"

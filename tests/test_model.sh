@@ -51,3 +51,25 @@ run_case model_order_four fail --says "--order 4 is not handled" -- python3 mode
 run_case model_missing_argument fail --says "expected one argument" -- python3 model/loop.py --osr
 run_case model_points_not_power fail --says "power of two" -- python3 model/loop.py --points 1000 --no-sweep
 run_case model_bin_outside fail --says "lies outside the band" -- python3 model/loop.py --bin 400 --no-sweep
+
+# ------------------------------------------------------------------------------
+# In-band SNDR estimator
+# ------------------------------------------------------------------------------
+
+estimator="python3 tests/cases/model/estimator_case.py"
+run_case estimator_pure_tone pass --says "PASS pure tone" -- $estimator pure
+run_case estimator_white_60 pass --says "PASS white noise at 60" -- $estimator white60
+run_case estimator_white_90 pass --says "PASS white noise at 90" -- $estimator white90
+run_case estimator_doubled_noise pass --says "PASS doubled noise power" -- $estimator doubled
+run_case estimator_off_bin fail --says "not the stated tone bin 11" -- $estimator off_bin
+run_case estimator_empty fail --says "the record is empty" -- $estimator empty
+run_case estimator_nan fail --says "not finite" -- $estimator nan
+
+# the symmetric Hann window, patched into a copy, must fail the pure tone
+hann_copy() {
+    local dir=$model_tmp/hann
+    rm -rf "$dir" && mkdir -p "$dir" && cp -r model "$dir/" || return 2
+    patch -s -p1 -d "$dir" <tests/cases/model/hann_window.patch || return 2
+    $estimator pure "$dir/model"
+}
+run_case estimator_hann_patched fail --says "FAIL pure tone reads 9" -- hann_copy

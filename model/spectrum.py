@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# spectrum.py : in-band SNDR of a modulator record
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+# 4-term Blackman-Harris, periodic form
+BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
+GUARD = 3
+FILL_NEIGHBOURS = 3
+
+
+class SpectrumError(Exception):
+    pass
+
+
+def blackman_harris(points):
+    phase = 2.0 * np.pi * np.arange(points) / points
+    a0, a1, a2, a3 = BLACKMAN_HARRIS
+    return a0 - a1 * np.cos(phase) + a2 * np.cos(2.0 * phase) - a3 * np.cos(3.0 * phase)
+
+
+def band_bins(points, fs, low, high):
+    width = fs / points
+    first = max(1, int(np.ceil(low / width - 1e-9)))
+    last = min(points // 2 - 1, int(np.floor(high / width + 1e-9)))
+    if last <= first:
+        raise SpectrumError(f"the band {low:g} Hz to {high:g} Hz holds no bin at {points} points")
+    return first, last
+
+
+def sndr(record, bin_index, fs=4e6, low=20.0, high=20e3):
+    """In-band SNDR of a record that holds a coherent tone on bin_index.
+
+    The window's kernel spans GUARD bins each side, so a coherent tone lies
+    wholly in bin_index +- GUARD and DC in bins 0 .. GUARD. Band bins inside
+    either span hold no noise estimate of their own; each takes the mean of
+    the nearest FILL_NEIGHBOURS counted bins on either side, since dropping
+    them would read white noise 1.2 dB low at 8192 points."""
+    record = np.asarray(record, dtype=float)
+    points = record.size
+    if record.ndim != 1 or points == 0:
+        raise SpectrumError("the record is empty")
+    if not np.all(np.isfinite(record)):
+        raise SpectrumError("the record holds a value that is not finite")
+    first, last = band_bins(points, fs, low, high)
+    if bin_index - GUARD <= GUARD or bin_index + GUARD > last or bin_index < first:
+        raise SpectrumError(f"tone bin {bin_index} and its guard bins do not lie inside the band "
+                            f"(bins {GUARD + 1 + GUARD} to {last - GUARD})")
+
+    power = np.abs(np.fft.rfft(record * blackman_harris(points))) ** 2
+
+    # band split into tone, DC guard and counted bins
+    band = np.arange(first, last + 1)
+    tone = np.abs(band - bin_index) <= GUARD
+    excluded = tone | (band <= GUARD)
+    counted = band[~excluded]
+    if counted.size < 2 * FILL_NEIGHBOURS:
+        raise SpectrumError(f"only {counted.size} band bins are left for the noise")
+
+    # tone on its stated bin
+    peak = int(band[np.argmax(np.where(band <= GUARD, -1.0, power[band]))])
+    if abs(peak - bin_index) > GUARD:
+        raise SpectrumError(f"the largest in-band bin is {peak}, not the stated tone bin {bin_index}")
+
+    signal = float(power[bin_index - GUARD:bin_index + GUARD + 1].sum())
+    noise_counted = float(power[counted].sum())
+
+    # fill of the excluded band bins from their counted neighbours
+    filled = 0.0
+    for k in band[excluded]:
+        split = np.searchsorted(counted, k)
+        neighbours = np.concatenate((counted[max(0, split - FILL_NEIGHBOURS):split],
+                                     counted[split:split + FILL_NEIGHBOURS]))
+        filled += float(power[neighbours].mean())
+    noise = noise_counted + filled
+    if not signal > 0.0 or not noise > 0.0:
+        raise SpectrumError("the band holds no signal or no noise")
+
+    # largest spur: seven bins about the largest counted bin
+    spur_bin = int(counted[np.argmax(power[counted])])
+    spur = float(power[max(0, spur_bin - GUARD):spur_bin + GUARD + 1].sum())
+
+    return {
+        "sndr_db":      10.0 * np.log10(signal / noise),
+        "signal":       signal,
+        "noise":        noise,
+        "noise_filled": filled,
+        "spur_dbc":     10.0 * np.log10(spur / signal),
+        "spur_hz":      spur_bin * fs / points,
+        "band_bins":    int(band.size),
+        "counted_bins": int(counted.size),
+        "window_power": float(np.sum(blackman_harris(points) ** 2)),
+        "points":       points,
+    }

@@ -91,3 +91,37 @@ integrator at tt and applies the window of -1 dB to +1 dB to static_ratio_db,
 the window of the goals on spec.noise_static_low and spec.noise_static_high.
 It stands in for those goals in the fault noise_source_doubled
 (doc/benches.md section 4).
+
+## 4. Common-centroid test
+
+checks/centroid.tcl flattens and extracts a cell in Magic and compares the
+area-weighted centres of the gate, resistor body or MiM plate regions of
+device groups. A group is named by one or more nets joined by "+", and a
+device joins the group that holds a net on one of its terminals. Dummies,
+whose terminals meet on one net, join none. A resistor chain joins its group
+whole, because the group is carried on through every net that joins exactly
+two resistor ends and nothing else. One end net of a chain therefore names
+the chain, whatever its segment count. The test fails when two centres differ
+by more than one 5 nm grid in x or in y, when a net is named by two groups,
+when two groups reach the same chain net and when a device belongs to two
+groups.
+
+The chain cases of tests/test_centroid.sh are listed below. The three-segment
+and the a a b b pairs are tiled from copies of tilers/resistor_array.tcl with
+the patches of tests/cases/centroid, and their differences match the hand
+figures from the 1690 nm segment pitch.
+
+| Case | Groups | Result |
+|---|---|---|
+| res_sense, two segments a chain, a b b a | a0 b0, a1 b1, a0 b0 e0 | pass, 0 nm |
+| pair of four segments a chain | a0 b0 | pass, 0 nm |
+| pair of three segments a chain, a b b a a b | a0 b0 | fails, 563.333 nm (a third of a pitch) |
+| pair of two segments a chain, a a b b | a0 b0 | fails, 3380.000 nm (two pitches) |
+| both ends of one chain as two groups | a0 a1 | fails, the chain net lies on both groups |
+| one net in two groups | a0+a1 a1 | fails, net a1 named twice |
+| res_dac, the two sides | rp0+tp1_0+ ... tp6_0, rn0+tn1_0+ ... tn6_0 | pass, 0 nm |
+| mim_cap1 and mim_small | ta tb | pass, 0 nm |
+
+Before the chain rule a group took only the segments on its named nets, so
+res_sense with the groups a0 b0 compared one segment of each chain and read
+1690 nm apart.
