@@ -89,7 +89,7 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - goals hold fu_khz between 150 kHz and 300 kHz (158.9 kHz to
        273.7 kHz extracted); the fault cap1_halved_fu_goal runs the window
        check on the patched copy (doc/integrator.md section 9); the c1 sweep
-       of ``make model`` gives 36.9 dB at the patch's c1 (doc/loop.md section
+       of ``make model`` gives 36.7 dB at the patch's c1 (doc/loop.md section
        6), so the SNDR entry, which waits for the modulator bench, is
        expected to be caught
    * - R9

@@ -109,7 +109,7 @@ groups.
 The chain cases of tests/test_centroid.sh are listed below. The three-segment
 and the a a b b pairs are tiled from copies of tilers/resistor_array.tcl with
 the patches of tests/cases/centroid, and their differences match the hand
-figures from the 1690 nm segment pitch.
+figures from the 1690 nm segment pitch (`bash tests/run.sh test_centroid` at commit 8d5c791).
 
 | Case | Groups | Result |
 |---|---|---|

@@ -16,7 +16,7 @@ transistor-level block of doc/integrator.md, and c1 is set by its passives.
 The script model/loop.py recomputes every quantity of the plan's loop table
 with numpy and scipy only (requirements.txt). `make model` prints the table
 and writes the bench constants. Every figure below was printed by
-`make model` at commit 2900aff.
+`make model` at commit 8d5c791, after the estimator of section 7.
 
 ## 2. Method
 
@@ -32,9 +32,8 @@ use the moments of section 4.2.1.1 (eqs. 4.3 to 4.5), and Cc1 to Cc5 are the
 differences of the sampled pulse responses of the NRZ loop and the FIR loop at
 clocks 1 to 5, computed with matrix exponentials of the CT loop. The
 simulations hold the input over each clock, step the CT loop exactly between
-clocks, and take the SQNR from a Hann-windowed FFT of 65536 points, with the
-tone of -6.02 dBFS on bin 86 (5.2490234375 kHz) and five bins counted as
-signal.
+clocks, and take the SQNR from the estimator of model/spectrum.py (section 7)
+over 65536 points, with the tone of -6.02 dBFS on bin 86 (5.2490234375 kHz).
 
 ## 3. Coefficients against the reference
 
@@ -76,13 +75,13 @@ this design's -6.02 dBFS of 0.318 Vrms (full scale 0.90 V differential peak).
 
 | Loop | SQNR | Noise at 0.177 Vrms | Noise at 0.318 Vrms |
 |---|---|---|---|
-| DT, zeros at DC (the reference's first loop) | 92.75 dB (reference 93.91 dB SNDR, Table 4) | 4.07 uVrms | |
-| DT, optimised zeros | 102.05 dB | | |
-| FIR DAC, optimised zeros | 100.74 dB | 1.62 uVrms (reference 3.5630 uVrms, Table 9) | 2.92 uVrms |
-| FIR DAC, peak over the input level | 103.29 dB at -3 dBFS | | |
+| DT, zeros at DC (the reference's first loop) | 92.86 dB (reference 93.91 dB SNDR, Table 4) | 4.02 uVrms | |
+| DT, optimised zeros | 102.38 dB | | |
+| FIR DAC, optimised zeros | 100.79 dB | 1.61 uVrms (reference 3.5630 uVrms, Table 9) | 2.91 uVrms |
+| FIR DAC, peak over the input level | 103.81 dB at -4 dBFS | | |
 
 The reference's 3.5630 uVrms belongs to its first loop, whose SQNR the script
-reproduces within 1.2 dB (4.07 uVrms against 3.56 uVrms). The optimised FIR
+reproduces within 1.1 dB (4.02 uVrms against 3.56 uVrms). The optimised FIR
 loop is about 8 dB better. The noise budget of the plan (8.07 uVrms of the four
 resistors, 3.56 uVrms of quantisation) therefore keeps margin on the
 quantisation side.
@@ -102,7 +101,7 @@ as in Table 22.
 | a'1, a'2, a'3 | 4.0559, 1.0896, 3.0861 |
 | g | 0.013615 |
 | x1 peak at -6.02 dBFS | 0.22 of full scale |
-| SQNR, scaled loop with the swing limited to 0.5 | 100.74 dB |
+| SQNR, scaled loop with the swing limited to 0.5 | 100.79 dB |
 
 The script writes these constants, the compensation gains and the six equal
 FIR weights to benches/modulator/loop_constants.inc, which is committed with
@@ -118,21 +117,77 @@ integrator outputs limited to half of full scale (review finding R8).
 
 | c1 scale | SQNR | Case |
 |---|---|---|
-| 0.5 | 84.8 dB | |
-| 0.75 | 99.6 dB | |
-| 0.767 | 99.0 dB | passives at ss_rchigh |
-| 1.0 | 100.7 dB | nominal |
-| 1.25 | 90.7 dB | |
-| 1.329 | 83.9 dB | passives at ff_rclow |
-| 1.5 | 64.6 dB | |
-| 1.875 | 36.9 dB | cap1 of 16 tiles in place of 30 (the fault patch) |
-| 2.0 | 30.1 dB | |
-| 2.5 | 33.5 dB | |
+| 0.5 | 84.7 dB | |
+| 0.75 | 100.3 dB | |
+| 0.767 | 99.3 dB | passives at ss_rchigh |
+| 1.0 | 100.8 dB | nominal |
+| 1.25 | 90.6 dB | |
+| 1.329 | 84.0 dB | passives at ff_rclow |
+| 1.5 | 64.7 dB | |
+| 1.875 | 36.7 dB | cap1 of 16 tiles in place of 30 (the fault patch) |
+| 2.0 | 30.0 dB | |
+| 2.5 | 33.4 dB | |
 
 A one-bit quantiser ignores the gain in front of it, but the compensation path
 does not scale with c1, so a larger c1 breaks the match of the pulse responses
 and the loop degrades fast. The halved cap1 of the fault patch falls to
-36.9 dB before the noise budget is added, far below 76 dB, so the SNDR entry
+36.7 dB before the noise budget is added, far below 76 dB, so the SNDR entry
 of the halved-cap1 fault is expected to be caught by the modulator bench. The
 passives at ff_rclow already cost 17 dB of SQNR, which the modulator bench
 must confirm at that corner.
+
+## 7. SNDR estimator
+
+model/spectrum.py holds the one estimator that the loop script and the
+modulator bench share. It windows the whole record with the periodic 4-term
+Blackman-Harris window, whose kernel spans three bins each side, so that a
+coherent tone lies wholly in its bin and the three guard bins on each side,
+and DC in bins 0 to 3. Noise is summed over 20 Hz to 20 kHz (bins 1 to 40 at
+8192 points, 1 to 327 at 65536). The band bins under the tone and the DC
+guard hold no noise estimate of their own, so each takes the mean of the three
+counted bins nearest on either side. Dropping them would read white noise
+1.24 dB low at 8192 points (10 of 40 band bins), which is the share that
+circuit noise would lose in the modulator bench. The estimator fails on an
+empty record, a value that is not finite, a tone whose bin and guard bins do
+not lie in the band, and a record whose largest in-band bin is not the stated
+tone bin.
+
+The cases of tests/test_model.sh are listed below (`bash tests/run.sh
+test_model` at commit 8d5c791). The white-noise cases average the noise
+power over 2000 records of 8192 points, because a single record of 40 band
+bins scatters by 1.37 dB (one standard deviation).
+
+| Case | Expected | Read |
+|---|---|---|
+| pure tone of -6.02 dBFS on bin 11 of 8192 points | above 140 dB | 299.6 dB |
+| the same with the symmetric Hann window, patched into a copy | fails | 95.0 dB |
+| tone and white noise at 60 dB | within 0.1 dB | 59.981 dB |
+| tone and white noise at 90 dB | within 0.1 dB | 89.997 dB |
+| noise doubled in power | 3.01 dB lower within 0.1 dB | 3.010 dB |
+| tone on bin 17, stated on bin 11; empty record; a NaN | fails with the reason | fails |
+
+Table 7.2 gives the figures of this datasheet that moved from the Hann window
+with five signal bins (commit 2900aff) to this estimator (commit 8d5c791),
+both from `make model`. The pure tone on bin 86 of 65536 points, which read
+about 111 dB under the Hann window, reads above 290 dB, so the loop figures
+near 100 dB moved by at most 0.7 dB, less than at 8192 points.
+
+| Figure | Hann window | Blackman-Harris | Change |
+|---|---|---|---|
+| DT loop, optimised zeros | 102.05 dB | 102.38 dB | +0.33 dB |
+| DT loop, zeros at DC (reference 93.91 dB) | 92.75 dB | 92.86 dB | +0.11 dB |
+| FIR loop | 100.74 dB | 100.79 dB | +0.05 dB |
+| FIR loop, peak over the input level | 103.29 dB at -3 dBFS | 103.81 dB at -4 dBFS | +0.52 dB |
+| scaled FIR loop with the swing limit | 100.74 dB | 100.79 dB | +0.05 dB |
+| c1 x 0.5 | 84.76 dB | 84.68 dB | -0.08 dB |
+| c1 x 0.75 | 99.61 dB | 100.32 dB | +0.71 dB |
+| c1 x 0.767 (ss_rchigh) | 99.04 dB | 99.30 dB | +0.27 dB |
+| c1 x 1.25 | 90.68 dB | 90.55 dB | -0.13 dB |
+| c1 x 1.329 (ff_rclow) | 83.88 dB | 84.03 dB | +0.14 dB |
+| c1 x 1.5 | 64.60 dB | 64.71 dB | +0.12 dB |
+| c1 x 1.875 (halved cap1) | 36.89 dB | 36.72 dB | -0.17 dB |
+| c1 x 2.0 | 30.13 dB | 29.98 dB | -0.14 dB |
+| c1 x 2.5 | 33.45 dB | 33.41 dB | -0.04 dB |
+
+The bench constants of section 5 did not move, because the scaling takes its
+peaks from the states and not from the spectrum.
