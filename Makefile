@@ -15,6 +15,11 @@ LEAF_BUILD   := $(BUILD)/leaves
 TILE_BUILD   := $(BUILD)/tilers
 SIGNOFF_CFG  := signoff/integrator.toml
 
+# Python of the loop scripts and the benches' post scripts: a venv under
+# build/ from the pinned requirements.txt, first on the PATH of every recipe
+VENV         := $(BUILD)/venv
+export PATH  := $(abspath $(VENV))/bin:$(PATH)
+
 OTA_LEAVES   := nfet_first_unit nfet_first_dummy nfet_cross_unit nfet_cross_dummy nfet_out_unit \
                 nfet_out_dummy pfet_first_unit pfet_first_dummy pfet_cross_unit pfet_cross_dummy \
                 pfet_out_unit pfet_out_dummy
@@ -78,12 +83,23 @@ OTA_PARTS    := $(foreach entry,$(OTA_INSTANCES),$(TILE_BUILD)/$(word 1,$(subst 
                 $(TILE_BUILD)/res_sense.spice
 INTEGRATOR_PARTS := $(addprefix $(TILE_BUILD)/,$(addsuffix .spice,mim_cap1 res_dac dac_n dac_p))
 
-.PHONY: all build leaves tilers blocks signoff test study passives arrays ota noise model FORCE $(LEAVES) \
+.PHONY: all build venv leaves tilers blocks signoff test study passives arrays ota noise model modulator FORCE \
+        $(LEAVES) \
         $(INSTANCE_NAMES)
 
 all: build signoff
 
 build: leaves tilers blocks
+
+# ------------------------------------------------------------------------------
+# Python venv
+# ------------------------------------------------------------------------------
+venv: $(VENV)/requirements.txt
+
+$(VENV)/requirements.txt: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
 
 # ------------------------------------------------------------------------------
 # Leaf cells
@@ -190,7 +206,7 @@ ota: build
 # ------------------------------------------------------------------------------
 # Integrator noise: five corners, static case with trrandom and with trnoise
 # ------------------------------------------------------------------------------
-noise: build
+noise: build venv
 	signoff sim $(SIGNOFF_CFG) noise
 	signoff sim $(SIGNOFF_CFG) noise_static --corner tt
 	signoff sim $(SIGNOFF_CFG) noise_static_trnoise --corner tt
@@ -198,16 +214,25 @@ noise: build
 # ------------------------------------------------------------------------------
 # Loop synthesis: the table against the reference and the bench constants
 # ------------------------------------------------------------------------------
-model:
+model: venv
 	python3 model/loop.py --constants benches/modulator/loop_constants.inc
+
+# ------------------------------------------------------------------------------
+# Modulator bench on the schematic at tt: no source, the extracted integrator's
+# density, and the same with a 6.25 ns maximum step
+# ------------------------------------------------------------------------------
+modulator: build venv
+	signoff sim $(SIGNOFF_CFG) modulator_quiet --schematic --corner tt
+	signoff sim $(SIGNOFF_CFG) modulator_density --schematic --corner tt
+	signoff sim $(SIGNOFF_CFG) modulator_density_fine --schematic --corner tt
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
-signoff: build
+signoff: build venv
 	signoff run $(SIGNOFF_CFG)
 
-test: build
+test: build venv
 	bash tests/run.sh
 	@echo "# open items (signoff/pending)"
 	@grep -v '^#' signoff/pending | grep -v '^$$'

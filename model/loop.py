@@ -9,8 +9,9 @@ import sys
 import numpy as np
 
 from synthesis import (SynthesisError, synthesize_ntf, evaluate, realize_ciff, dt_to_ct,
-                       fir_feedforward, compensation, input_resistor, integrator_cap, walden_fom)
-from simulate import tone, simulate_dt, simulate_fir
+                       fir_feedforward, compensation, input_resistor, integrator_cap, walden_fom,
+                       fir_with_lag, fit_lag)
+from simulate import tone, simulate_dt, simulate_fir, simulate_loop
 from spectrum import SpectrumError, sndr
 
 # ------------------------------------------------------------------------------
@@ -55,6 +56,28 @@ FULL_SCALE = 0.90                          # differential peak, vrefp - vrefn
 POWER = 40.02e-6
 ENOB = 13.37
 
+# ------------------------------------------------------------------------------
+# First integrator as built
+# ------------------------------------------------------------------------------
+# fu_khz and phase_2mhz_deg of the extracted integrator (`signoff sim
+# signoff/integrator.toml integ` at 6e1debe), and the RC scale of the kit's
+# tap unit and MiM tile at each corner against the design's 294.6 kOhm and
+# 15.27 pF / 30, as the modulator bench measures it
+AS_BUILT = {
+    "tt":        (205.52, 42.369, 0.9995),
+    "ss_rchigh": (158.86, 36.498, 0.7703),
+    "ff_rclow":  (273.68, 47.302, 1.3371),
+    "ss_rclow":  (273.37, 42.173, 1.3371),
+    "ff_rchigh": (158.95, 42.019, 0.7703),
+}
+PHASE_FREQUENCY = 2e6
+SQNR_TARGET = 86.0
+
+# Retuned loop: out-of-band gain, and the peak of x2 and x3 at -6.02 dBFS
+# at the nominal passives, below the swing limit for the low-RC corners
+RETUNE_OBG = 1.35
+RETUNE_PEAK = 0.25
+
 
 def parse(argv):
     parser = argparse.ArgumentParser(description="Loop synthesis of the first integrator's modulator")
@@ -66,6 +89,8 @@ def parse(argv):
     parser.add_argument("--points", type=int, default=65536)
     parser.add_argument("--bin", type=int, default=86, help="tone bin, 5.2490234375 kHz at 65536 points")
     parser.add_argument("--swing", type=float, default=0.5, help="integrator swing limit, fraction of full scale")
+    parser.add_argument("--hold", type=int, default=240, help="clocks held before the loop runs, as in the bench")
+    parser.add_argument("--discard", type=int, default=256, help="clocks discarded after the release")
     parser.add_argument("--constants", help="write the modulator bench constants to this file")
     parser.add_argument("--no-sweep", action="store_true", help="leave out the c1 sweep")
     args = parser.parse_args(argv)
@@ -229,34 +254,129 @@ def main(argv):
 
     print_table(rows)
 
+    # first integrator as built and the retuned loop (R18)
+    retuned = retune(args, a_fir, cc, c_scaled, a_scaled, g_scaled)
+    corner_table(args, retuned)
+
     if args.constants:
-        write_constants(args.constants, args, c_scaled, a_scaled, g_scaled, cc)
+        write_constants(args.constants, args, retuned)
         print(f"wrote {args.constants}")
     return 0
 
 
-def write_constants(path, args, c_scaled, a_scaled, g_scaled, cc):
+def retune(args, a_fir_ref, cc_ref, c_ref, a_ref, g_ref):
+    """The loop retuned once for the integrator as built: a lower
+    out-of-band gain, the FIR gains and direct path fitted with the lag of
+    the typical corner, and x2 and x3 scaled to RETUNE_PEAK."""
+    fu_khz, phase, _ = AS_BUILT["tt"]
+    _, lag = fit_lag(fu_khz * 1e3, phase, PHASE_FREQUENCY, args.fs)
+    zeros, poles = synthesize_ntf(args.order, args.osr, RETUNE_OBG, optimise=True)
+    a_dt, g, _ = realize_ciff(zeros, poles)
+    a_ct, _ = dt_to_ct(a_dt, g)
+    a_fir, cc, tail = fir_with_lag(a_ct, g, args.taps, lag)
+
+    # scaling at the nominal passives and lag, from the bench's start
+    c1 = 1.0 / (R1_DESIGN * CAP1_DESIGN * args.fs)
+    u = bench_input(args)
+    _, peaks = simulate_loop(a_fir, g, cc, args.taps, u, (1.0, 1.0, 1.0), lag=lag, hold=args.hold)
+    s2 = RETUNE_PEAK / peaks[1]
+    s3 = RETUNE_PEAK / peaks[2]
+    c_new = (c1, s2 / c1, s3 / s2)
+    a_new = a_fir / np.array([c1, s2, s3])
+    g_new = g * s2 / s3
+
+    print()
+    print(f"Retuned loop: out-of-band gain {RETUNE_OBG:g}, FIR gains and direct path fitted with "
+          f"the lag of {lag:.4f} T at tt, x2 and x3 to {RETUNE_PEAK:g} of full scale")
+    print(f"{'quantity':<28} {'reference':>10} {'before':>10} {'retuned':>10}  source")
+    lines = [("NTF out-of-band gain", "ntf_obg", args.obg, RETUNE_OBG)]
+    lines += [(f"FIR a'{k + 1}, unscaled", f"fir_a{k + 1}", a_fir_ref[k], a_fir[k]) for k in range(3)]
+    lines += [(f"compensation Cc{k + 1}", f"cc{k + 1}", cc_ref[k], cc[k]) for k in range(len(cc))]
+    for quantity, key, before, after in lines:
+        reference, source = REFERENCE[key]
+        print(f"{quantity:<28} {reference:>10.6g} {before:>10.6g} {after:>10.6g}  {source}")
+    print(f"{'resonator g1, unscaled':<28} {REFERENCE['g1'][0]:>10.6g} {'-':>10} {g:>10.6g}  {REFERENCE['g1'][1]}")
+    for k in range(3):
+        print(f"{'scaled c' + str(k + 1):<28} {'-':>10} {c_ref[k]:>10.6g} {c_new[k]:>10.6g}  bench")
+    for k in range(3):
+        print(f"{'scaled a' + chr(39) + str(k + 1):<28} {'-':>10} {a_ref[k]:>10.6g} {a_new[k]:>10.6g}  bench")
+    print(f"{'scaled g':<28} {'-':>10} {g_ref:>10.6g} {g_new:>10.6g}  bench")
+    print(f"{'FIR fit misfit after M clocks':<28} {'-':>10} {'-':>10} {tail:>10.3g}  "
+          f"largest difference of the sampled pulse response")
+    return {"c": c_new, "a": a_new, "g": g_new, "cc": cc, "lag": lag,
+            "reference": {"c": c_ref, "a": a_ref, "g": g_ref, "cc": cc_ref}}
+
+
+def bench_input(args, points=None, bin_index=None):
+    """The tone of a record after the discarded clocks."""
+    points = points or args.points
+    bin_index = bin_index or args.bin
+    return 0.5 * np.sin(2.0 * np.pi * bin_index * np.arange(args.discard + points) / points)
+
+
+def corner_run(args, design, corner, passives_on_all, points=None, bin_index=None):
+    fu_khz, phase, k_rc = AS_BUILT[corner]
+    c1, lag = fit_lag(fu_khz * 1e3, phase, PHASE_FREQUENCY, args.fs)
+    k = k_rc if passives_on_all else 1.0
+    c = (c1, design["c"][1] * k, design["c"][2] * k)
+    bits, peaks = simulate_loop(design["a"], design["g"] * k, design["cc"], args.taps,
+                                bench_input(args, points, bin_index), c, lag=lag, swing=args.swing, hold=args.hold)
+    value = sndr(bits[args.discard:], bin_index or args.bin, fs=args.fs, high=args.fs / (2.0 * args.osr))["sndr_db"]
+    return value, peaks, c1, lag, k_rc
+
+
+def corner_table(args, retuned):
+    """SQNR before circuit noise at the five corners, for the reference
+    loop and the retuned one, with every integrator scaled by the corner's
+    passives and with c1 alone."""
+    print()
+    print(f"Loop with the integrator as built, {args.points} points, bin {args.bin}, states held at "
+          f"{args.swing:g}, {args.hold} clocks held and {args.discard} discarded")
+    print("short_db: the bench's short form, 8192 points, bin 11, every integrator scaled")
+    print(f"{'corner':<10} {'fu_khz':>7} {'ph_2MHz':>8} {'c1':>7} {'lag_T':>6} {'k_rc':>6}  "
+          f"{'design':<9} {'all_db':>7} {'c1_db':>7} {'short_db':>8}  peaks x1 x2 x3 (all)")
+    worst = (1e9, None)
+    for corner in AS_BUILT:
+        for name, design in (("reference", retuned["reference"]), ("retuned", retuned)):
+            value, peaks, c1, lag, k_rc = corner_run(args, design, corner, True)
+            alone, _, _, _, _ = corner_run(args, design, corner, False)
+            short, _, _, _, _ = corner_run(args, design, corner, True, 8192, 11)
+            fu_khz, phase, _ = AS_BUILT[corner]
+            print(f"{corner:<10} {fu_khz:>7.2f} {phase:>8.2f} {c1:>7.4f} {lag:>6.3f} {k_rc:>6.4f}  "
+                  f"{name:<9} {value:>7.2f} {alone:>7.2f} {short:>8.2f}  "
+                  f"{peaks[0]:.3f} {peaks[1]:.3f} {peaks[2]:.3f}")
+            if name == "retuned" and min(value, alone) < worst[0]:
+                worst = (min(value, alone), corner)
+    verdict = "meets" if worst[0] >= SQNR_TARGET else "is below"
+    print(f"lowest SQNR of the retuned loop: {worst[0]:.2f} dB at {worst[1]}, which {verdict} "
+          f"the target of {SQNR_TARGET:g} dB")
+
+
+def write_constants(path, args, design):
+    c, a, g, cc = design["c"], design["a"], design["g"], design["cc"]
     lines = [
         "* " + "-" * 78,
         "* loop_constants.inc : modulator bench loop constants",
         "* " + "-" * 78,
         "* Generated by model/loop.py (make model); do not edit.",
-        f"* Order 3 CIFF, OSR {args.osr:g}, Fs {args.fs:g} Hz, out-of-band gain {args.obg:g},",
-        f"* {args.taps}-tap FIR DAC, integrator swing {args.swing:g} of full scale.",
+        f"* Order 3 CIFF, OSR {args.osr:g}, Fs {args.fs:g} Hz, out-of-band gain {RETUNE_OBG:g}, retuned for",
+        f"* a first-integrator lag of {design['lag']:.4f} T, {args.taps}-tap FIR DAC, x2 and x3 scaled to",
+        f"* {RETUNE_PEAK:g} and held at {args.swing:g} of full scale.",
         "",
-        f".param fs_hz    = {args.fs:.6g}",
-        f".param c1_loop  = {c_scaled[0]:.6f}",
-        f".param c2_loop  = {c_scaled[1]:.6f}",
-        f".param c3_loop  = {c_scaled[2]:.6f}",
-        f".param a1_loop  = {a_scaled[0]:.6f}",
-        f".param a2_loop  = {a_scaled[1]:.6f}",
-        f".param a3_loop  = {a_scaled[2]:.6f}",
-        f".param g_loop   = {g_scaled:.6e}",
+        f".param fs_hz      = {args.fs:.6g}",
+        f".param swing_loop = {args.swing:g}",
+        f".param c1_loop    = {c[0]:.6f}",
+        f".param c2_loop    = {c[1]:.6f}",
+        f".param c3_loop    = {c[2]:.6f}",
+        f".param a1_loop    = {a[0]:.6f}",
+        f".param a2_loop    = {a[1]:.6f}",
+        f".param a3_loop    = {a[2]:.6f}",
+        f".param g_loop     = {g:.6e}",
     ]
     for k, value in enumerate(cc):
-        lines.append(f".param cc{k + 1}_loop = {value:.6f}")
+        lines.append(f".param cc{k + 1}_loop   = {value:.6f}")
     for k in range(args.taps):
-        lines.append(f".param fir{k + 1}_loop = {1.0 / args.taps:.6f}")
+        lines.append(f".param fir{k + 1}_loop  = {1.0 / args.taps:.6f}")
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

@@ -3,6 +3,9 @@
 # spectrum.py : in-band SNDR of a modulator record
 # ------------------------------------------------------------------------------
 
+import argparse
+import sys
+
 import numpy as np
 
 # 4-term Blackman-Harris, periodic form
@@ -61,7 +64,7 @@ def sndr(record, bin_index, fs=4e6, low=20.0, high=20e3):
 
     # tone on its stated bin
     peak = int(band[np.argmax(np.where(band <= GUARD, -1.0, power[band]))])
-    if abs(peak - bin_index) > GUARD:
+    if peak != bin_index:
         raise SpectrumError(f"the largest in-band bin is {peak}, not the stated tone bin {bin_index}")
 
     signal = float(power[bin_index - GUARD:bin_index + GUARD + 1].sum())
@@ -94,3 +97,60 @@ def sndr(record, bin_index, fs=4e6, low=20.0, high=20e3):
         "window_power": float(np.sum(blackman_harris(points) ** 2)),
         "points":       points,
     }
+
+
+def read_stream(path, points, column=1):
+    """Bit stream of a wrdata file: one line a clock, the bit in the given
+    column (after the time), each exactly +1 or -1."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise SpectrumError(f"cannot read {path}: {error.strerror}")
+    bits = []
+    for number, line in enumerate(lines, start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            value = float(fields[column])
+        except (IndexError, ValueError):
+            raise SpectrumError(f"{path} line {number}: unparsed line '{line.strip()}'")
+        if abs(abs(value) - 1.0) > 1e-6:
+            raise SpectrumError(f"{path} line {number}: {value:g} is not a bit of +1 or -1")
+        bits.append(1.0 if value > 0 else -1.0)
+    if not bits:
+        raise SpectrumError(f"{path} holds no bit")
+    if len(bits) != points:
+        raise SpectrumError(f"{path} holds {len(bits)} bits, not {points}")
+    return np.array(bits)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="In-band SNDR of a modulator bit stream")
+    parser.add_argument("--bits", required=True, help="wrdata file, the bit in the second column")
+    parser.add_argument("--bin", type=int, required=True, help="tone bin")
+    parser.add_argument("--points", type=int, required=True, help="bits the stream must hold")
+    parser.add_argument("--fs", type=float, default=4e6)
+    args = parser.parse_args(argv)
+
+    result = sndr(read_stream(args.bits, args.points), args.bin, fs=args.fs)
+
+    # powers against a full-scale sine of amplitude 1 (power 1/2)
+    scale = 2.0 / (result["points"] * result["window_power"]) / 0.5
+    print(f"sndr_db = {result['sndr_db']:.3f}")
+    print(f"signal_dbfs = {10.0 * np.log10(result['signal'] * scale):.3f}")
+    print(f"noise_dbfs = {10.0 * np.log10(result['noise'] * scale):.3f}")
+    print(f"spur_dbc = {result['spur_dbc']:.3f}")
+    print(f"spur_khz = {result['spur_hz'] / 1e3:.4f}")
+    print(f"band_bins = {result['band_bins']}")
+    print(f"counted_bins = {result['counted_bins']}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except SpectrumError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

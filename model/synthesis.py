@@ -242,6 +242,68 @@ def compensation(a_ct, a_fir, g, taps):
 
 
 # ------------------------------------------------------------------------------
+# First integrator as built
+# ------------------------------------------------------------------------------
+
+def lagged_matrices(c, g, lag):
+    """CT loop in clocks with a pole of lag clocks on the first integrator's
+    output: states x1 (ideal), x1 (lagged), x2, x3. Returns the matrices and
+    the indices of the three states that the loop reads."""
+    c1, c2, c3 = c
+    if lag <= 0.0:
+        a, b = ct_matrices(g, c)
+        return a, b, [0, 1, 2]
+    a = np.array([[0.0, 0.0, 0.0, 0.0],
+                  [1.0 / lag, -1.0 / lag, 0.0, 0.0],
+                  [0.0, c2, 0.0, -g],
+                  [0.0, 0.0, c3, 0.0]])
+    b = np.array([c1, 0.0, 0.0, 0.0])
+    return a, b, [1, 2, 3]
+
+
+def clock_step(a, b, duration=1.0):
+    """State map over duration clocks with a constant input."""
+    n = len(b)
+    big = np.zeros((n + 1, n + 1))
+    big[:n, :n] = a * duration
+    big[:n, n] = b * duration
+    e = expm(big)
+    return e[:n, :n], e[:n, n]
+
+
+def fir_with_lag(a_ct, g, taps, lag, count=40):
+    """FIR feedforward and direct path for a first integrator with a lag:
+    a'1 .. a'3 fit the NRZ loop's sampled pulse response from clock taps on
+    by least squares, and Cc1 .. Cc(M-1) take up the difference before it.
+    Returns a', Cc and the largest difference left after clock taps - 1."""
+    target = ct_pulse_samples(a_ct, g, 0.0, 1.0, count)
+    a, b, out = lagged_matrices((1.0, 1.0, 1.0), g, lag)
+    phi, gamma = clock_step(a, b)
+    state = np.zeros(len(b))
+    states = []
+    for t in range(count):
+        state = phi @ state + gamma * (1.0 / taps if t < taps else 0.0)
+        states.append(state[out].copy())
+    states = np.array(states)
+    a_fir = np.linalg.lstsq(states[taps - 1:], target[taps - 1:], rcond=None)[0]
+    difference = target - states @ a_fir
+    return a_fir, difference[:taps - 1], float(np.max(np.abs(difference[taps - 1:])))
+
+
+def fit_lag(fu_hz, phase_deg, frequency, fs):
+    """c1 and lag (in clocks) of an integrator c1 Fs / (s (1 + s tau)) whose
+    transfer crosses unity at fu_hz and has phase_deg at frequency, where an
+    ideal inverting integrator has +90 deg."""
+    lag_rad = np.radians(90.0 - phase_deg)
+    if not 0.0 <= lag_rad < np.pi / 2:
+        raise SynthesisError(f"a phase of {phase_deg:g} deg at {frequency:g} Hz is no lag of one pole")
+    tau = np.tan(lag_rad) / (2.0 * np.pi * frequency)
+    omega = 2.0 * np.pi * fu_hz
+    c1 = omega * np.sqrt(1.0 + (omega * tau) ** 2) / fs
+    return c1, tau * fs
+
+
+# ------------------------------------------------------------------------------
 # Noise, passives and figure of merit
 # ------------------------------------------------------------------------------
 

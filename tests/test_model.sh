@@ -26,6 +26,18 @@ for quantity in "${model_rows[@]}"; do
     run_case "$name" pass -- grep -qF -- "$quantity" "$model_tmp/table.txt"
 done
 
+# the retuned loop and its corner table with the integrator as built
+for quantity in "Retuned loop: out-of-band gain 1.35" "scaled a'3" "FIR fit misfit after M clocks" \
+                "Loop with the integrator as built"; do
+    name=model_row_$(echo "$quantity" | tr -c 'a-zA-Z0-9' '_' | sed 's/_*$//')
+    run_case "$name" pass -- grep -qF -- "$quantity" "$model_tmp/table.txt"
+done
+for corner in tt ss_rchigh ff_rclow ss_rclow ff_rchigh; do
+    run_case model_corner_$corner pass -- grep -qE "^$corner +[0-9.]+ +[0-9.]+ .* retuned " "$model_tmp/table.txt"
+done
+run_case model_retuned_target pass --says "which meets the target of 86 dB" -- \
+    grep -F "lowest SQNR of the retuned loop" "$model_tmp/table.txt"
+
 # both differences that the reference holds are printed, not adopted
 run_case model_dt_a3_mismatch pass --says "MISMATCH" -- grep -F "DT a3, optimised zeros" "$model_tmp/table.txt"
 run_case model_fom_value pass -- grep -qE "^Walden FoM, fJ/conv +94\.5 +94\.50" "$model_tmp/table.txt"

@@ -8,7 +8,8 @@ import numpy as np
 
 sys.path.insert(0, "model")
 from synthesis import (synthesize_ntf, evaluate, nrz_equivalents, fir_feedforward,  # noqa: E402
-                       walden_fom, input_resistor, integrator_cap)
+                       walden_fom, input_resistor, integrator_cap, compensation, fir_with_lag, fit_lag,
+                       SynthesisError)
 
 failures = []
 
@@ -49,8 +50,31 @@ r1 = input_resistor(8.8191, 3.5630, 20e3)
 near("R1", r1, (8.8191e-6 ** 2 - 3.5630e-6 ** 2) / (16 * 1.380649e-23 * 300 * 20e3), 1e-6)
 near("cap1, pF", integrator_cap(0.3333, 4e6, 49.10e3) * 1e12, 1e12 / (0.3333 * 4e6 * 49.10e3), 1e-9)
 
+# one-pole fit of the integrator: 45 deg of lag at 2 MHz is a pole at 2 MHz
+c1, lag = fit_lag(200e3, 45.0, 2e6, 4e6)
+near("lag, clocks", lag, 4e6 / (2 * np.pi * 2e6), 1e-12)
+near("c1 of the fit", c1, 2 * np.pi * 200e3 * np.sqrt(1 + 0.1 ** 2) / 4e6, 1e-12)
+h_fu = c1 * 4e6 / (1j * 2 * np.pi * 200e3 * (1 + 1j * 2 * np.pi * 200e3 * lag / 4e6))
+near("|H| at fu", abs(h_fu), 1.0, 1e-12)
+h_2mhz = -c1 * 4e6 / (1j * 2 * np.pi * 2e6 * (1 + 1j * 2 * np.pi * 2e6 * lag / 4e6))
+near("phase at 2 MHz", np.degrees(np.angle(h_2mhz)), 45.0, 1e-9)
+try:
+    fit_lag(200e3, 95.0, 2e6, 4e6)
+    failures.append("a phase lead of 5 deg was fitted as a lag")
+except SynthesisError:
+    pass
+
+# with no lag and no resonator the fit gives the moments and Table 22's method
+a_lag, cc_lag, tail_lag = fir_with_lag([0.6703, 0.2441, 0.0439], 0.0, 6, 0.0)
+for k in range(3):
+    near(f"FIR a'{k + 1} with no lag", a_lag[k], a_fir[k], 1e-9)
+cc_ref, _ = compensation([0.6703, 0.2441, 0.0439], a_fir, 0.0, 6)
+for k in range(5):
+    near(f"Cc{k + 1} with no lag", cc_lag[k], cc_ref[k], 1e-9)
+near("tail with no lag", tail_lag, 0.0, 1e-9)
+
 if failures:
     for line in failures:
         print(f"FAIL hand case: {line}")
     sys.exit(1)
-print("PASS hand case: NTF, equivalents, FIR moments, FoM, R1 and cap1")
+print("PASS hand case: NTF, equivalents, FIR moments, lag fit, FoM, R1 and cap1")

@@ -1,0 +1,107 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------
+# run.sh : short-form modulator bench of the first integrator
+# ------------------------------------------------------------------------------
+set -u
+
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+# shellcheck source=benches/lib/common.sh
+source "$root/benches/lib/common.sh"
+
+usage="usage: run.sh short|full sized|none|DENSITY_NV [MAX_STEP_NS]"
+form=${1:-}
+source_form=${2:-}
+max_step=${3:-0}
+hold=240
+discard=256
+case $form in
+    short) points=8192;  tone_bin=11 ;;
+    full)  points=65536; tone_bin=86 ;;
+    *) fail "$usage" ;;
+esac
+case $source_form in
+    sized|none) ;;
+    *) [[ $source_form =~ ^[0-9]+(\.[0-9]+)?$ ]] && [ "$source_form" != 0 ] || fail "$usage" ;;
+esac
+[[ $max_step =~ ^[0-9]+(\.[0-9]+)?$ ]] || fail "MAX_STEP_NS must be a number of ns, not $max_step"
+
+for variable in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR; do
+    [ -n "${!variable:-}" ] || fail "$variable is not set"
+done
+[ -f "$SIGNOFF_HEADER" ] || fail "no header $SIGNOFF_HEADER"
+[ -f "$SIGNOFF_NETLIST" ] || fail "no netlist $SIGNOFF_NETLIST"
+[ -f "$here/loop_constants.inc" ] || fail "no loop constants $here/loop_constants.inc"
+need_tools ngspice tclsh python3
+dir=$SIGNOFF_DIR
+mkdir -p "$dir" || fail "cannot make $dir"
+printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset num_threads=1\n' >"$dir/.spiceinit"
+
+# ------------------------------------------------------------------------------
+# Input noise source
+# ------------------------------------------------------------------------------
+# sized: from the .noise run of the same netlist at the same corner, as the
+# noise bench sizes it; DENSITY_NV: a white density given in nV/sqrt(Hz)
+case $source_form in
+    sized)
+        SIGNOFF_DIR=$dir/noise bash "$root/benches/noise/run.sh" noise >"$dir/noise.out" \
+            || fail "the noise bench failed (see $dir/noise.out)"
+        tclsh "$root/benches/noise/source.tcl" "$dir/noise/noise.log" "$dir/run.inc" \
+            || fail "no source sizing"
+        ;;
+    none)
+        echo ".param noise_sigma = 0" >"$dir/run.inc"
+        ;;
+    *)
+        awk -v nv="$source_form" 'BEGIN {
+            density = (nv * 1e-9) ^ 2
+            printf "* Input noise source of %s nV/sqrt(Hz), written by benches/modulator/run.sh\n", nv
+            printf ".param noise_sigma = %.8g\n", sqrt(density * 4e6 / 2)
+            printf ".param noise_density = %.8g\n", density
+        }' >"$dir/run.inc"
+        ;;
+esac
+{
+    echo ".param hold = $hold discard = $discard points = $points tone_bin = $tone_bin max_step = ${max_step}n"
+    if [ "$source_form" = none ]; then
+        echo "vnoise noise 0 dc 0"
+    else
+        echo "vnoise noise 0 dc 0 trrandom(2 {clock} {clock / 2} {noise_sigma} 0)"
+    fi
+} >>"$dir/run.inc"
+grep -E '^\.param noise_sigma = ' "$dir/run.inc" | awk '{ printf "source_sigma_uv = %.6g\n", $4 * 1e6 }'
+
+# clock edges, as the deck reads them
+awk -v clocks=$(( hold + discard + points + 1 )) 'BEGIN {
+    clock = 250e-9
+    print "* time clk, written by benches/modulator/run.sh"
+    printf "%.12e 0s\n", 0
+    for (n = 1; n <= clocks; n++) {
+        printf "%.12e 1s\n", n * clock
+        printf "%.12e 0s\n", (n + 0.5) * clock
+    }
+}' >"$dir/clock.txt"
+
+# ------------------------------------------------------------------------------
+# Deck and run
+# ------------------------------------------------------------------------------
+{
+    echo "* modulator.sp at ${SIGNOFF_CORNER:-its corner}, written by benches/modulator/run.sh"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $here/loop_constants.inc"
+    echo ".include run.inc"
+    tail -n +2 "$here/modulator.sp"
+} >"$dir/modulator.sp"
+start=$(date +%s)
+run_ngspice "$dir" modulator.sp modulator.log
+seconds=$(( $(date +%s) - start ))
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+tclsh "$here/figures.tcl" "$dir/modulator.log" $(( hold + discard + points )) "$seconds" \
+    || fail "no figures in $dir/modulator.log"
+export OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1
+python3 "$root/model/spectrum.py" --bits "$dir/bits.txt" --bin "$tone_bin" --points "$points" \
+    || fail "no spectrum of $dir/bits.txt"

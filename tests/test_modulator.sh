@@ -1,0 +1,131 @@
+# ------------------------------------------------------------------------------
+# test_modulator.sh : spectrum script, modulator bench and the Python loop
+# ------------------------------------------------------------------------------
+
+modulator_tmp=$TEST_TMP/modulator
+modulator_cases=tests/cases/modulator
+mkdir -p "$modulator_tmp"
+
+# ------------------------------------------------------------------------------
+# Spectrum script on bit streams
+# ------------------------------------------------------------------------------
+
+spectrum() {  # stream [bin [points]]
+    python3 model/spectrum.py --bits "$modulator_tmp/streams/$1" --bin "${2:-11}" --points "${3:-8192}"
+}
+
+run_case modulator_streams_written pass -- python3 $modulator_cases/stream.py "$modulator_tmp/streams"
+run_case spectrum_good_stream pass --says "sndr_db = " -- spectrum good.txt
+run_case spectrum_wrong_bin fail --says "not the stated tone bin 13" -- spectrum good.txt 13
+run_case spectrum_empty_stream fail --says "holds no bit" -- spectrum empty.txt
+run_case spectrum_truncated_stream fail --says "holds 8000 bits, not 8192" -- spectrum truncated.txt
+run_case spectrum_garbled_stream fail --says "line 101: unparsed line" -- spectrum garbled.txt
+run_case spectrum_short_line fail --says "line 301: unparsed line" -- spectrum short_line.txt
+run_case spectrum_not_a_bit fail --says "0.5 is not a bit of +1 or -1" -- spectrum not_a_bit.txt
+run_case spectrum_no_stream fail --says "cannot read" -- spectrum none.txt
+run_case spectrum_longer_than_stated fail --says "holds 8192 bits, not 4096" -- spectrum good.txt 11 4096
+
+# ------------------------------------------------------------------------------
+# Bench with the behavioural first integrator against the Python loop
+# ------------------------------------------------------------------------------
+
+# a header of the kit at tt, for the bench's tap unit and MiM tile
+modulator_header() {
+    {
+        echo "* tt"
+        echo ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
+        echo ".option seed=1"
+        echo ".temp 27"
+        echo ".param vdd=1.2"
+    } >"$modulator_tmp/header.spice"
+}
+modulator_header
+
+ideal_run() {  # folder form source
+    SIGNOFF_HEADER=$modulator_tmp/header.spice SIGNOFF_NETLIST=$ROOT/$modulator_cases/ideal_integrator.spice \
+        SIGNOFF_DIR=$modulator_tmp/$1 SIGNOFF_CORNER=tt bash benches/modulator/run.sh "$2" "$3"
+}
+compare() {  # folder points bin args...
+    local folder=$1 points=$2 bin=$3
+    shift 3
+    python3 benches/modulator/compare.py --run "$modulator_tmp/$folder" --points "$points" --bin "$bin" \
+        --c1 0.333441 "$@"
+}
+
+# Two runs side by side, one thread each: no source over the full-form record,
+# and a white source of 200 nV/sqrt(Hz) over the short form
+ideal_runs() {
+    rm -rf "$modulator_tmp/quiet" "$modulator_tmp/noise" "$modulator_tmp/quiet.out" "$modulator_tmp/noise.out"
+    ideal_run quiet full none >"$modulator_tmp/quiet.out" 2>&1 &
+    local quiet=$!
+    ideal_run noise short 200 >"$modulator_tmp/noise.out" 2>&1
+    local noise=$?
+    wait $quiet || return 1
+    return $noise
+}
+run_case modulator_ideal_runs pass -- ideal_runs
+run_case modulator_ideal_quiet_run pass --says "sndr_db = " -- cat "$modulator_tmp/quiet.out"
+run_case modulator_ideal_noise_run pass --says "source_sigma_uv = 282.843" -- cat "$modulator_tmp/noise.out"
+
+# the quiet run against the model's mean over 16 start phases, and the noisy
+# one against the model fed with its draws
+compare_both() {
+    rm -f "$modulator_tmp/compare_quiet.out" "$modulator_tmp/compare_noise.out"
+    compare quiet 65536 86 >"$modulator_tmp/compare_quiet.out" 2>&1 &
+    local quiet=$!
+    compare noise 8192 11 --draws --shifts 4 >"$modulator_tmp/compare_noise.out" 2>&1
+    wait $quiet
+    return 0
+}
+compare_both
+run_case modulator_ideal_quiet_model pass --says "PASS compare" -- cat "$modulator_tmp/compare_quiet.out"
+run_case modulator_ideal_noise_model pass --says "PASS compare" -- cat "$modulator_tmp/compare_noise.out"
+
+# the comparison's bound, just past the difference of the quiet run both ways
+compare_bound() {  # offset
+    local difference
+    difference=$(grep -E '^difference_db = ' "$modulator_tmp/compare_quiet.out" | awk '{ print $3 }')
+    [ -n "$difference" ] || { echo "no difference_db of the quiet run"; return 2; }
+    compare quiet 65536 86 --tolerance "$(awk -v d="$difference" -v o="$1" 'BEGIN { d = d < 0 ? -d : d; print d + o }')"
+}
+run_case modulator_compare_bound_just_above pass --says "PASS compare" -- compare_bound 0.001
+run_case modulator_compare_bound_just_below fail --says "FAIL compare" -- compare_bound -0.001
+
+# inputs that the comparison refuses
+run_case modulator_compare_no_run fail --says "cannot read" -- compare nowhere 65536 86
+run_case modulator_compare_points_off fail --says "holds 65536 bits, not 8192" -- compare quiet 8192 11
+run_case modulator_compare_no_draws fail --says "holds no draws column" -- \
+    bash -c "mkdir -p $modulator_tmp/two && cp $modulator_tmp/noise/modulator.log $modulator_tmp/two/ && \
+             awk '{ print \$1, \$2 }' $modulator_tmp/noise/bits.txt >$modulator_tmp/two/bits.txt && \
+             python3 benches/modulator/compare.py --run $modulator_tmp/two --points 8192 --bin 11 --c1 0.333441 --draws"
+
+# ------------------------------------------------------------------------------
+# Arguments the bench refuses
+# ------------------------------------------------------------------------------
+
+run_case modulator_form_unknown fail --says "usage: run.sh short|full" -- ideal_run refused long none
+run_case modulator_source_unknown fail --says "usage: run.sh short|full" -- ideal_run refused short loud
+run_case modulator_source_zero fail --says "usage: run.sh short|full" -- ideal_run refused short 0
+run_case modulator_step_garbled fail --says "MAX_STEP_NS must be a number" -- \
+    bash -c "SIGNOFF_HEADER=$modulator_tmp/header.spice SIGNOFF_NETLIST=$ROOT/$modulator_cases/ideal_integrator.spice \
+             SIGNOFF_DIR=$modulator_tmp/refused bash benches/modulator/run.sh short none 6.25ns"
+run_case modulator_no_header fail --says "no header" -- \
+    bash -c "SIGNOFF_HEADER=$modulator_tmp/none.spice SIGNOFF_NETLIST=$ROOT/$modulator_cases/ideal_integrator.spice \
+             SIGNOFF_DIR=$modulator_tmp/refused bash benches/modulator/run.sh short none"
+
+# ------------------------------------------------------------------------------
+# Figures of a run from its log
+# ------------------------------------------------------------------------------
+
+figures() {  # log
+    tclsh benches/modulator/figures.tcl "$modulator_cases/$1" 8688 16
+}
+run_case modulator_figures_good pass --says "current_ua = 0.2012" -- figures log_good.txt
+run_case modulator_figures_iterations pass --says "iterations_per_clock = 58.95" -- figures log_good.txt
+run_case modulator_figures_no_k_rc fail --says "holds 0 values of k_rc" -- figures log_no_k_rc.txt
+run_case modulator_figures_garbled fail --says "x2_peak is not a number" -- figures log_garbled_peak.txt
+run_case modulator_figures_twice fail --says "holds 2 values of x3_peak" -- figures log_peak_twice.txt
+run_case modulator_figures_no_usage fail --says "no 'Transient iterations' line" -- figures log_no_iterations.txt
+run_case modulator_figures_k_rc_zero fail --says "k_rc is not positive" -- figures log_k_rc_zero.txt
+run_case modulator_figures_k_rc_small pass --says "k_rc = 1e-06" -- figures log_k_rc_small.txt
+run_case modulator_figures_no_log fail --says "cannot read" -- figures none.txt
