@@ -12,7 +12,7 @@
 .param fullscale = 0.9
 .param tone_hz   = {tone_bin / (points * clock)}
 .param tone_v    = 0.45
-.param release   = {hold * clock - clock / 2}
+.param release   = {hold * clock - clock / 4}
 .param edge      = 1n
 .param rkit_ref  = 294.6k
 .param ckit_ref  = {15.27p / 30}
@@ -52,8 +52,10 @@ vkrc  krc   0 dc 1
 * Clock, hold and release
 * ------------------------------------------------------------------------------
 * clock.txt (written by run.sh) holds rising edges at n T. The loop is
-* released half a clock before edge hold, and until then the first tap
-* toggles and the later taps follow it. Digital events put no time point of
+* released a quarter clock before edge hold, and until then the first tap
+* toggles and the later taps follow it. A release on a noise step at
+* mid-clock stops the transient of the schematic with a 6.25 ns maximum step
+* (timestep too small). Digital events put no time point of
 * their own, and a bridge reads its input at the last time point, so
 * vsample sets breakpoints 1 ns before each edge, where the comparator reads
 * y, and at the ends of the tap ramps, which start 1 ns after the edge.
