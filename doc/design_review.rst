@@ -236,7 +236,10 @@ signoff/pending until its test has run in full.
        low-passive corners
      - loop script's corner table with the fitted lag and the RC spread;
        modulator bench SNDR at five corners
-     - not yet built
+     - open: the corner table of ``make model`` gives 50.4 dB to 95.6 dB
+       for the reference loop and 90.1 dB to 96.9 dB for the loop retuned
+       once (doc/modulator.md section 3, 060483e); the bench's SNDR at five
+       corners after extraction is not yet run
    * - R19
      - Static noise case cannot tell a correct source from one a factor of 2
        off
@@ -250,7 +253,10 @@ signoff/pending until its test has run in full.
    * - R20
      - Unclamped ideal states run away during start-up
      - modulator bench peak states at five corners and its run at ss_rchigh
-     - not yet built
+     - open: the bench clamps and holds x2 and x3 and prints the peaks
+       (0.205, 0.201 and 0.252 of full scale on the schematic at tt,
+       doc/modulator.md section 7, 7ac897f); the five corners after
+       extraction are not yet run
    * - R21
      - CI budget on two cores
      - a timed CI run on two cores, in the simulation-budget datasheet
@@ -260,7 +266,9 @@ signoff/pending until its test has run in full.
      - Short-form scatter and window
      - spectrum script's tests on synthetic records and the full-form
        comparison above 732 Hz
-     - not yet built
+     - open: the estimator's and the spectrum script's cases run in
+       ``make test`` (doc/loop.md section 7, doc/modulator.md section 5);
+       the full-form comparison is not yet run
 
 5. Findings of the review of the rival bias
 ===========================================

@@ -11,8 +11,11 @@ after extraction over corners and mismatch.
 ## Set-up
 
 The project needs the sky130A PDK under `$PDK_ROOT`, Magic, Netgen, ngspice,
-KLayout, tclsh and the sign-off command `signoff`, which judges what the
-project builds.
+KLayout, tclsh, python3 with its venv module and the sign-off command
+`signoff`, which judges what the project builds. Every target that runs Python
+first makes a venv under build/venv from the pinned requirements.txt (numpy,
+scipy) and puts it first on the PATH, so no step outside these commands is
+needed.
 
 | Command | What it does |
 |---|---|
@@ -25,6 +28,7 @@ project builds.
 | `make model` | loop synthesis against the reference and the modulator bench constants (doc/loop.md) |
 | `make ota` | OTA benches on the schematic at five corners, feedforward sweep, quarter-W copy and transistor count (doc/ota.md) |
 | `make noise` | integrator noise at five corners and the static noise case with trrandom and with trnoise at tt (doc/benches.md sections 3 to 5) |
+| `make modulator` | modulator bench on the schematic at tt with no source, with the extracted integrator's noise density, and with a 6.25 ns maximum step (doc/modulator.md) |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that the
 open items of signoff/pending remain, and nothing else fails. CI runs

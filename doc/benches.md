@@ -16,7 +16,7 @@ they hold and the load on each output.
 | integ | integrator | 6 pF in parallel with 200 kOhm to vcm | fu_khz, phase at 2 MHz, psrr_db, cmrr_db, thd_db |
 | noise | integrator | 6 pF in parallel with 200 kOhm to vcm | total_uv (20 Hz to 20 kHz), band_high_uv (1.46 kHz to 20 kHz), densities at 100 Hz, 1 kHz and 10 kHz, the split by class, source_density_nv, source_sigma_uv |
 | noise_static | integrator | 6 pF in parallel with 200 kOhm to vcm | static_ratio_db, static_scatter_db, drawn_ratio_db, at tt only |
-| modulator | integrator | 6 pF in parallel with 200 kOhm to vcm, besides the ideal second integrator | sndr_db, current_ua, fom_fj |
+| modulator | integrator | 6 pF in parallel with 200 kOhm to vcm, besides the ideal second integrator (doc/modulator.md) | sndr_db, current_ua, fom_fj |
 
 The load stands for the second integrator and the feedforward summer, which
 draw current from the first integrator in the real modulator. The ideal second

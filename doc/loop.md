@@ -103,9 +103,12 @@ as in Table 22.
 | x1 peak at -6.02 dBFS | 0.22 of full scale |
 | SQNR, scaled loop with the swing limited to 0.5 | 100.79 dB |
 
-The script writes these constants, the compensation gains and the six equal
-FIR weights to benches/modulator/loop_constants.inc, which is committed with
-its generator named in the banner. The constants are those of the nominal
+These are the constants of the reference loop. The modulator bench takes
+those of the loop retuned for the integrator as built (doc/modulator.md
+section 1), which the script prints beside them and writes, with the
+compensation gains, the swing limit and the six equal FIR weights, to
+benches/modulator/loop_constants.inc, committed with its generator named in
+the banner. The constants are those of the nominal
 design and are never read from a built netlist, so that a fault in cap1 is not
 cancelled. A test compares the committed file with a fresh run within 0.1 %,
 because the scaling takes its peaks from a simulated bit stream.

@@ -1,0 +1,292 @@
+# First integrator: modulator bench
+
+## 1. Loop
+
+The modulator bench closes the third-order CIFF loop of doc/loop.md around the
+first integrator. The second and third integrators, the summer, the clocked
+comparator, the 6-tap FIR register chain and the compensation path are ideal
+elements of the bench, and the first integrator is the transistor-level block.
+Its constants are those of the loop retuned once for the integrator as built
+(section 3), not those of the reference document. model/loop.py writes them to
+benches/modulator/loop_constants.inc (`make model`), which is committed with
+its generator named in its banner.
+
+The retuned loop differs from the reference loop in three ways. The NTF has an
+out-of-band gain of 1.35 in place of 1.5. The FIR gains a'1 to a'3 and the
+direct path Cc1 to Cc5 are fitted to the sampled pulse response of the NRZ loop
+with the first integrator lagged by the pole fitted at tt (0.349 T), a'1 to a'3
+by least squares from the sixth clock on and Cc1 to Cc5 as the difference
+before it. The states x2 and x3 are scaled to peak at 0.25 of full scale with
+the -6.02 dBFS tone at the nominal passives, half of the swing limit of 0.5, so
+that the low-RC corners keep headroom. Table 1.1 lists the coefficients beside
+the reference values, from `make model` at commit 060483e.
+
+| Quantity | Reference | Before the retune | Retuned |
+|---|---|---|---|
+| NTF out-of-band gain | 1.5 | 1.5 | 1.35 |
+| FIR a'1, a'2, a'3 (unscaled) | 1.3540, 0.3541, 0.0439 | 1.35241, 0.35246, 0.04342 | 0.99596, 0.19783, 0.01929 |
+| Cc1 to Cc5 | 0.5433, 0.5087, 0.4444, 0.3430, 0.1973 | 0.54347, 0.50878, 0.44411, 0.34215, 0.19558 | 0.47502, 0.43499, 0.37334, 0.28936, 0.17995 |
+| g1 (unscaled) | 0.000592 | 0.000592 | 0.000592 |
+| c1, c2, c3 (scaled) | | 0.33344, 0.97015, 0.04349 | 0.33344, 0.30024, 0.03932 |
+| a'1, a'2, a'3 (scaled) | | 4.0559, 1.0896, 3.0861 | 2.9869, 1.9762, 4.9001 |
+| g (scaled) | | 0.013615 | 0.015060 |
+| pulse-response misfit after six clocks | | 0.027 | 0.042 |
+
+The reference loop's table, its SQNR figures and its c1 sweep stay in
+doc/loop.md, and `make model` still prints them against the reference.
+
+## 2. First integrator as built
+
+The loop model takes the first integrator as c1 Fs / (s (1 + s tau)), an
+integrator with one pole. The pole is fitted to the phase of the extracted
+integrator at 2 MHz (integ bench, phase_2mhz_deg, +90 deg for an ideal
+inverting integrator), and c1 to its unity-gain frequency fu_khz, so that
+the fit crosses unity where the integrator does. The second and third
+integrators stand for integrators built from the same resistors and
+capacitors, so their gains and g scale with k_rc, the ratio of the design RC
+(294.6 kOhm and 15.27 pF / 30) to the RC of the kit's tap unit and MiM tile at
+the corner. The bench measures k_rc on its own tap unit and tile at the
+operating point and never reads it from the integrator's netlist, so that a
+fault in cap1 is not cancelled.
+
+Table 2.1 gives the fit at each corner. fu_khz and phase_2mhz_deg are those of
+`signoff sim signoff/integrator.toml integ` at commit 6e1debe, whose layout the
+later commits have not changed. k_rc is that of the kit at each corner, as the
+bench computes it (294.665 kOhm and 509.124 fF at tt).
+
+| Corner | fu_khz | phase_2mhz_deg | c1 | Lag (T) | k_rc |
+|---|---|---|---|---|---|
+| tt | 205.52 | 42.37 | 0.3249 | 0.349 | 0.9995 |
+| ss_rchigh | 158.86 | 36.50 | 0.2510 | 0.430 | 0.7703 |
+| ff_rclow | 273.68 | 47.30 | 0.4333 | 0.294 | 1.3371 |
+| ss_rclow | 273.37 | 42.17 | 0.4343 | 0.351 | 1.3371 |
+| ff_rchigh | 158.95 | 42.02 | 0.2506 | 0.353 | 0.7703 |
+
+The kit's k_rc of 0.7703 and 1.3371 agrees with the hand figures of the corner
+factors, 1 / (1.15 x 1.134) = 0.767 and 1 / (0.85 x 0.885) = 1.329, within
+0.6 %. The fitted c1 is 0.974 of the design value 0.3334 at tt, the 2.3 % of
+finite OTA gain and virtual-ground wiring of doc/integrator.md section 7.
+
+## 3. SQNR at the five corners
+
+Table 3.1 gives the SQNR before circuit noise of the loop model with the
+integrator as built, from `make model` at commit 060483e. The model starts as
+the bench does (240 clocks held, 256 discarded) and holds x2 and x3 at the
+swing limit of 0.5. The column "All" scales every integrator with the corner,
+"c1 alone" keeps x2, x3 and g nominal, and both are taken over 65536 points
+with the tone on bin 86. "Short" is the bench's short form, 8192 points with
+the tone on bin 11. The peaks are those of the column "All", in full scales.
+
+| Corner | Loop | All | c1 alone | Short | x1, x2, x3 peaks |
+|---|---|---|---|---|---|
+| tt | reference | 91.85 dB | 94.14 dB | 93.30 dB | 0.255, 0.500, 0.500 |
+| tt | retuned | 96.93 dB | 97.49 dB | 99.43 dB | 0.213, 0.238, 0.247 |
+| ss_rchigh | reference | 93.80 dB | 86.84 dB | 94.25 dB | 0.168, 0.475, 0.460 |
+| ss_rchigh | retuned | 90.12 dB | 94.45 dB | 90.63 dB | 0.171, 0.201, 0.244 |
+| ff_rclow | reference | 51.32 dB | 68.43 dB | 51.62 dB | 0.651, 0.500, 0.500 |
+| ff_rclow | retuned | 96.18 dB | 98.87 dB | 96.93 dB | 0.419, 0.449, 0.318 |
+| ss_rclow | reference | 50.43 dB | 63.62 dB | 49.32 dB | 0.639, 0.500, 0.500 |
+| ss_rclow | retuned | 96.20 dB | 98.82 dB | 96.04 dB | 0.430, 0.445, 0.313 |
+| ff_rchigh | reference | 95.60 dB | 92.57 dB | 96.41 dB | 0.153, 0.469, 0.454 |
+| ff_rchigh | retuned | 91.50 dB | 95.38 dB | 88.18 dB | 0.167, 0.211, 0.246 |
+
+With every integrator scaled, the reference loop falls to 50 dB to 51 dB at the
+low-RC corners (finding R18), where its x2 and x3 sit on the limit. The
+retuned loop reads 90.12 dB to 96.93 dB over 65536 points, so it meets the
+target of 86 dB at every corner with 4.1 dB to spare at ss_rchigh. The
+high-RC corners bind, because there the loop's gain falls and the NTF loses
+in-band suppression. A single 8192-point record scatters by about 1.6 dB
+(one standard deviation over tone phases at tt, section 6), which the short
+column shows (88.18 dB at ff_rchigh).
+
+The first state peaks at 0.43 of full scale at the low-RC corners, 0.39 V
+differential, above the 0.3 V at which the integ bench measures thd_db, so
+the bench at those corners also tests the integrator's swing.
+
+The retune was chosen in a scratch copy of the same model, with the lag fit
+of Table 2.1 and every integrator scaled but without the held start, and that
+copy was not kept. Table 3.2 gives the lowest SQNR over the five corners that
+it printed, over 65536 points (bin 86) and over six tone phases of the short
+form. A peak of 0.5 is the reference's scaling.
+
+| Out-of-band gain | x2, x3 peak | Lowest, 65536 points | Lowest, short form |
+|---|---|---|---|
+| 1.5 | 0.5 | 56.1 dB | |
+| 1.5 | 0.25 | 63.3 dB | |
+| 1.45 | 0.5 | 61.4 dB | |
+| 1.4 | 0.5 | 70.4 dB | |
+| 1.4 | 0.35 | 81.1 dB | |
+| 1.4 | 0.3 | | 78.8 dB |
+| 1.4 | 0.25 | 89.5 dB | 83.8 dB |
+| 1.4 | 0.2 | | 85.8 dB |
+| 1.35 | 0.5 | 78.2 dB | |
+| 1.35 | 0.35 | 87.9 dB | |
+| 1.35 | 0.3 | | 86.5 dB |
+| 1.35 | 0.25 | 87.9 dB | 85.1 dB |
+| 1.35 | 0.2 | | 87.5 dB |
+| 1.3 | 0.5 | 86.3 dB | |
+
+An out-of-band gain of 1.35 with peaks of 0.25 was taken. At 1.4 the low-RC
+corners drive x2 onto the limit and a short-form record fell to 83.8 dB at
+ss_rclow, and at 1.3 the typical corner read 94.5 dB against 96.3 dB at
+1.35 in the same copy.
+
+## 4. Bench
+
+benches/modulator/run.sh assembles the deck benches/modulator/modulator.sp in
+the run folder with the corner header, the integrator's netlist, the loop
+constants and run.inc, runs ngspice with `.options klu` and one thread, and
+prints the figures. Its arguments are the form (short: 8192 points, tone on
+bin 11, 5.371 kHz; full: 65536 points, bin 86, 5.2490 kHz), the source (sized
+from the .noise run of the noise bench on the same netlist and corner, none,
+or a white density in nV/sqrt(Hz)), and an optional maximum step in ns.
+
+The elements of the loop are listed below.
+
+| Element | Bench realisation |
+|---|---|
+| x1 | -(outp - outn) / 0.9 V, the integrator's output in full scales |
+| x2, x3 | 1 F capacitors fed by fs k_rc (c2 x1 - g x3) and fs k_rc c3 x2, held at +-0.5 by a 10 GS conductance beyond the limit |
+| summer | a'1 x1 + a'2 x2 + a'3 x3 - Cc1 s1 - ... - Cc5 s5, s the register outputs as +-1 |
+| comparator | XSPICE adc_bridge at 0 V into the first register |
+| FIR register chain | six XSPICE d_dff on the clock of clock.txt, 1 ns clock-to-output |
+| taps | dac_bridge with 1 ns ramps, times vdd, on dp1 to dp6 and their complements on dn1 to dn6 |
+| load | 6 pF in parallel with 200 kOhm from each output to vcm |
+| kit passives | a tap unit and a MiM tile at 0.45 V, for k_rc |
+
+The supplies, vcm, vrefp and the 200 nA reference ramp from zero over 2 us.
+For 240 clocks (60 us) the first register takes its own complement, so the
+taps alternate and the DAC stays balanced, x2 and x3 stay at zero, and the
+input stays on vcm. The loop is released a quarter clock before edge 240, the
+tone of 0.45 V differential peak starts there with zero phase, and 256 clocks
+are discarded. The bit and the noise draw are written to bits.txt a quarter
+clock after each edge of the kept record. The noise source is a trrandom
+Gaussian step at mid-clock, whose draws repeat under the seed that signoff
+sets, and s = sqrt(S Fs / 2) for a density S (doc/benches.md section 3).
+
+The time points needed care. Digital events put no time point of their own,
+and a bridge reads its input at the last time point before the event, which
+under ngspice's own step control lay up to 130 ns before the edge. The
+comparator then decided on a stale y, and the loop with the behavioural first
+integrator and the reference loop's constants read 83.9 dB against 101.7 dB
+in the model. vsample, a pulse
+source, now sets breakpoints 1 ns before each edge and at the ends of the tap
+ramps. XSPICE integrator models for x2 and x3 took three times the iterations
+of the capacitors (68.8 against 19.9 a clock) and were dropped. A release on a
+noise step at mid-clock stopped the schematic run with a 6.25 ns maximum step
+(timestep too small), so the release lies a quarter clock before the edge.
+
+The figures printed are listed below.
+
+| Figure | Meaning |
+|---|---|
+| sndr_db, signal_dbfs, noise_dbfs | in-band SNDR and the powers against a full-scale sine (section 5) |
+| spur_dbc, spur_khz | largest counted bin and its seven bins, against the tone |
+| x1_peak, x2_peak, x3_peak | largest state over the kept record, full scales |
+| current_ua, vdd_share_ua, vrefp_share_ua | mean current from vdd and vrefp over the kept record, and the two shares |
+| r_unit_kohm, c_tile_ff, k_rc | the kit's tap unit and MiM tile, and the RC scale of x2, x3 and g |
+| source_sigma_uv | sigma of the source, 0 for none |
+| iterations_per_clock, points_per_clock, run_s | cost of the transient and the run's wall time |
+
+The configuration holds the bench four times, none with a row yet:
+modulator_noise (short form, sized source), modulator_quiet (no source),
+modulator_density and modulator_density_fine (the density of the extracted
+integrator at tt, 152.728 nV/sqrt(Hz), for the schematic, whose .noise the
+noise bench cannot run, with ngspice's own step and with 6.25 ns). They run
+under `signoff sim` and `make modulator`.
+
+## 5. Spectrum script
+
+model/spectrum.py holds the estimator of doc/loop.md section 7 (periodic
+4-term Blackman-Harris, three guard bins about the tone and DC, 20 Hz to
+20 kHz, the excluded band bins filled from their neighbours) and reads a bit
+stream from a bench's bits.txt. It fails on an unreadable, empty or truncated
+stream, a line that does not parse, a value other than +1 or -1 and a tone
+whose largest bin is not the stated one. The cases of tests/test_modulator.sh
+run it on a stream of the loop model and on copies with one defect each, and
+the estimator's own cases are those of doc/loop.md Table 7.1.
+
+## 6. Against the Python loop
+
+The bench was run with a behavioural first integrator in place of the block
+(tests/cases/modulator/ideal_integrator.spice, a test netlist), whose c1 is
+that of the design passives, and compared with model/simulate.py on the same
+constants, k_rc and start. A loop of this kind scatters from record to record,
+so the model runs over 16 start phases of the tone a sixteenth of a clock
+apart and the bench is held to their mean. Table 6.1 gives the figures of
+`bash tests/run.sh test_modulator` at commit 7ac897f.
+
+| Case | Bench | Model mean | Model sigma | Model range | Difference |
+|---|---|---|---|---|---|
+| no source, full form (65536 points, bin 86) | 96.045 dB | 96.350 dB | 0.506 dB | 95.11 dB to 97.40 dB | -0.305 dB |
+| 200 nV/sqrt(Hz) white, short form, the bench's draws in the model (4 phases) | 82.446 dB | 82.590 dB | 0.401 dB | 82.02 dB to 83.02 dB | -0.144 dB |
+
+Both lie within the 1 dB of the comparison. The cases also put the bound just
+above and just below the measured difference, and refuse a missing run, a
+stream of the wrong length and a stream without its draws.
+
+## 7. Schematic at tt
+
+Table 7.1 gives the bench on the transistor-level schematic at tt, from
+`signoff sim signoff/integrator.toml BENCH --schematic --corner tt` at commit
+7ac897f (the runs of `make modulator`), each on one thread with two or three
+other runs beside it on the 8 cores. The last column is the extracted
+integrator at tt with the source sized from its own .noise run (`signoff sim
+signoff/integrator.toml modulator_noise --corner tt` at commit 060483e, whose
+release lay half a clock before the edge).
+
+| Figure | modulator_quiet | modulator_density | modulator_density_fine | modulator_noise, extracted |
+|---|---|---|---|---|
+| source | none | 152.728 nV/sqrt(Hz) | 152.728 nV/sqrt(Hz) | sized, 152.73 nV/sqrt(Hz) |
+| maximum step | own control | own control | 6.25 ns | own control |
+| sndr_db | 97.952 | 84.180 | 83.509 | 83.439 |
+| noise_dbfs | -103.94 | -90.17 | -89.50 | -89.43 |
+| spur_dbc, spur_khz | -101.33 at 19.53 | -89.89 at 9.77 | -89.11 at 16.11 | -89.20 at 9.28 |
+| x1_peak, x2_peak, x3_peak | 0.205, 0.201, 0.252 | 0.208, 0.200, 0.248 | 0.203, 0.189, 0.247 | 0.198, 0.184, 0.248 |
+| current_ua (vdd, vrefp) | 40.13 (30.88, 9.25) | 40.16 (30.87, 9.28) | 40.14 (30.88, 9.26) | 40.52 (30.89, 9.63) |
+| k_rc | 0.99953 | 0.99953 | 0.99953 | 0.99953 |
+| iterations_per_clock | 160.2 | 182.5 | 255.4 | 176.0 |
+| points_per_clock | 52.21 | 55.67 | 86.8 | 58.5 |
+| run_s | 683 | 778 | 1121 | 850 |
+
+The quiet schematic reads 97.95 dB, within the model's scatter at tt (99.43 dB
+for one phase of the short form, 1.6 dB sigma). With the source the SNDR is
+84.18 dB, and the draws alone, a pure tone plus the recorded draws through the
+same estimator, read 84.12 dB. The source's density gives 83.37 dB over the
+band, and this record's draws fall 0.75 dB below it. The extracted integrator
+reads 83.44 dB, 7.4 dB above the row of 76 dB at tt.
+
+The run with a 6.25 ns maximum step reads 0.67 dB below the run under
+ngspice's own step control, outside the 0.3 dB of plan section 7, and this is
+listed as a miss. The draws are the same in both, so the difference lies in
+the quantisation noise, which the two step controls realise differently. In a
+record of 40 band bins the cross term of the draws (3.9e-9 of the signal power)
+and a quantisation noise of about 3e-10 scatters the noise sum by about
++-0.6 dB, so a single short-form record cannot hold two step controls to
+0.3 dB. The extracted run under the own step control reads 83.44 dB, close to
+the fine schematic run, so the own step control shows no sign of removing
+noise.
+
+The current, 40.1 uA to 40.5 uA, lies below the row of 50 uA. The vrefp share
+of 9.26 uA on the schematic is that of six taps at 0.45 V over the tap
+units at tt (6 x 0.45 V / 294.665 kOhm = 9.16 uA) plus the drivers' switching
+charge.
+
+## 8. Run time
+
+A run of 8,688 clocks takes 11 to 14 minutes on one thread, past the 8-minute
+bound of the plan. Of the 52 points of a quiet clock on the schematic, about
+16 lie in the 1 ns tap ramp, where the drivers switch, and about 15 more
+follow it while the step grows back by factors of two. The breakpoint at the
+end of the sampling pulse's rise costs about 4 more. Reducing the cost is the
+work of the next step with the rows (R3, R13, R21).
+
+## 9. Open items
+
+The rows integrator:spec:sndr and integrator:spec:current, the stretch rows
+sndr_stretch and fom, the halved-cap1 fault and the run time against the
+8-minute bound are entered with the bench named modulator in the next step,
+and stay in signoff/pending until then. Findings R18, R20 and R22 stay open
+there: R18 and R20 until the bench's SNDR and peak states are run at the five
+corners after extraction, R22 until the full form is compared with the short
+form above 732 Hz.
