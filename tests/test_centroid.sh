@@ -66,9 +66,8 @@ chain_case() {  # patch count nets
     centroid res_chain "$dir/out:build/leaves" "$3" "$dir/run"
 }
 
-# a chain by one end net, by both, by its far end
-run_case centroid_chain_sense_a0_b0 pass --says "PASS centroid" -- \
-    centroid res_sense build/tilers:build/leaves "a0 b0" "$TEST_TMP/centroid/sense_a0_b0"
+# a chain by its far end net and with the end chain as a third group; the
+# near ends and the DAC and MiM arrays are cases of tests/test_arrays.sh
 run_case centroid_chain_sense_far_ends pass --says "PASS centroid" -- \
     centroid res_sense build/tilers:build/leaves "a1 b1" "$TEST_TMP/centroid/sense_far_ends"
 run_case centroid_chain_sense_with_ends pass --says "PASS centroid" -- \
@@ -89,12 +88,3 @@ run_case centroid_chain_both_ends_apart fail --says "lies on the chains of group
     centroid res_sense build/tilers:build/leaves "a0 a1" "$TEST_TMP/centroid/sense_both_ends"
 run_case centroid_chain_net_named_twice fail --says "net a1 is named by groups a0+a1 and a1" -- \
     centroid res_sense build/tilers:build/leaves "a0+a1 a1" "$TEST_TMP/centroid/sense_named_twice"
-
-# DAC and MiM arrays
-run_case centroid_res_dac_sides pass --says "PASS centroid" -- \
-    centroid res_dac build/tilers:build/leaves \
-    "rp0+tp1_0+tp2_0+tp3_0+tp4_0+tp5_0+tp6_0 rn0+tn1_0+tn2_0+tn3_0+tn4_0+tn5_0+tn6_0" "$TEST_TMP/centroid/dac_sides"
-run_case centroid_mim_cap1 pass --says "PASS centroid" -- \
-    centroid mim_cap1 build/tilers:build/leaves "ta tb" "$TEST_TMP/centroid/cap1_ta_tb"
-run_case centroid_mim_small pass --says "PASS centroid" -- \
-    centroid mim_small build/tilers:build/leaves "ta tb" "$TEST_TMP/centroid/small_ta_tb"

@@ -106,7 +106,8 @@ by more than one 5 nm grid in x or in y, when a net is named by two groups,
 when two groups reach the same chain net and when a device belongs to two
 groups.
 
-The chain cases of tests/test_centroid.sh are listed below. The three-segment
+The chain cases of tests/test_centroid.sh and the array cases of
+tests/test_arrays.sh are listed below. The three-segment
 and the a a b b pairs are tiled from copies of tilers/resistor_array.tcl with
 the patches of tests/cases/centroid, and their differences match the hand
 figures from the 1690 nm segment pitch (`bash tests/run.sh test_centroid` at commit 8d5c791).
