@@ -8,6 +8,8 @@ import sys
 
 import numpy as np
 
+from synthesis import walden_fom
+
 # 4-term Blackman-Harris, periodic form
 BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
 GUARD = 3
@@ -132,7 +134,10 @@ def main(argv):
     parser.add_argument("--bin", type=int, required=True, help="tone bin")
     parser.add_argument("--points", type=int, required=True, help="bits the stream must hold")
     parser.add_argument("--fs", type=float, default=4e6)
+    parser.add_argument("--power-uw", type=float, help="power of the first integrator, for the Walden FoM")
     args = parser.parse_args(argv)
+    if args.power_uw is not None and not args.power_uw > 0:
+        parser.error(f"--power-uw must be positive, found {args.power_uw:g}")
 
     result = sndr(read_stream(args.bits, args.points), args.bin, fs=args.fs)
 
@@ -145,6 +150,10 @@ def main(argv):
     print(f"spur_khz = {result['spur_hz'] / 1e3:.4f}")
     print(f"band_bins = {result['band_bins']}")
     print(f"counted_bins = {result['counted_bins']}")
+    if args.power_uw is not None:
+        enob = (result["sndr_db"] - 1.76) / 6.02
+        print(f"enob = {enob:.4f}")
+        print(f"fom_fj = {walden_fom(args.power_uw * 1e-6, enob, 20e3) * 1e15:.4f}")
     return 0
 
 

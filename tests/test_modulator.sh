@@ -117,11 +117,12 @@ run_case modulator_no_header fail --says "no header" -- \
 # Figures of a run from its log
 # ------------------------------------------------------------------------------
 
-figures() {  # log
-    tclsh benches/modulator/figures.tcl "$modulator_cases/$1" 8688 16
+figures() {  # log [vdd]
+    tclsh benches/modulator/figures.tcl "$modulator_cases/$1" 8688 16 "${2:-1.2}"
 }
 run_case modulator_figures_good pass --says "current_ua = 0.2012" -- figures log_good.txt
-run_case modulator_figures_iterations pass --says "iterations_per_clock = 58.95" -- figures log_good.txt
+run_case modulator_figures_iterations pass --says "iterations_per_clock = 41.68" -- figures log_good.txt
+run_case modulator_figures_power pass --says "power_uw = 0.24144" -- figures log_good.txt
 run_case modulator_figures_no_k_rc fail --says "holds 0 values of k_rc" -- figures log_no_k_rc.txt
 run_case modulator_figures_garbled fail --says "x2_peak is not a number" -- figures log_garbled_peak.txt
 run_case modulator_figures_twice fail --says "holds 2 values of x3_peak" -- figures log_peak_twice.txt
@@ -129,3 +130,34 @@ run_case modulator_figures_no_usage fail --says "no 'Transient iterations' line"
 run_case modulator_figures_k_rc_zero fail --says "k_rc is not positive" -- figures log_k_rc_zero.txt
 run_case modulator_figures_k_rc_small pass --says "k_rc = 1e-06" -- figures log_k_rc_small.txt
 run_case modulator_figures_no_log fail --says "cannot read" -- figures none.txt
+run_case modulator_figures_no_vbp fail --says "holds 0 values of vbp_lo" -- figures log_no_vbp.txt
+run_case modulator_figures_vdd_garbled fail --says "VDD must be a positive number" -- figures log_good.txt 1.2V
+
+# well biases against the window of 0.05 V to 0.35 V, each bound from both sides
+run_case modulator_wells_inside pass --says "well_flag = 0" -- figures log_good.txt
+run_case modulator_wells_vbn_at_limit pass --says "well_flag = 0" -- figures log_vbn_at_limit.txt
+run_case modulator_wells_vbn_below pass --says "well_flag = 1" -- figures log_vbn_below.txt
+run_case modulator_wells_vbn_above pass --says "well_flag = 1" -- figures log_vbn_above.txt
+run_case modulator_wells_vbp_above pass --says "well_flag = 1" -- figures log_vbp_above.txt
+run_case modulator_wells_vbp_below pass --says "well_flag = 1" -- figures log_vbp_below.txt
+
+# figure of merit against its hand formula from the printed SNDR
+fom_by_hand() {
+    local out sndr fom
+    out=$(python3 model/spectrum.py --bits "$modulator_tmp/streams/good.txt" --bin 11 --points 8192 \
+          --power-uw 40.02) || return 1
+    sndr=$(echo "$out" | awk '$1 == "sndr_db" { print $3 }')
+    fom=$(echo "$out" | awk '$1 == "fom_fj" { print $3 }')
+    awk -v s="$sndr" -v f="$fom" 'BEGIN {
+        hand = 40.02e-6 / (2 ^ ((s - 1.76) / 6.02) * 40e3) * 1e15
+        d = f - hand; if (d < 0) d = -d
+        printf "fom_fj %s against %.4f by hand\n", f, hand
+        exit !(s != "" && f != "" && d < 1e-3 * hand)
+    }'
+}
+run_case modulator_fom_by_hand pass --says "by hand" -- fom_by_hand
+run_case modulator_fom_reference pass --says "fom_fj = 94.50" -- \
+    python3 -c "import sys; sys.path.insert(0, 'model'); from synthesis import walden_fom; \
+print(f'fom_fj = {walden_fom(40.02e-6, (82.2474 - 1.76) / 6.02, 20e3) * 1e15:.2f}')"
+run_case modulator_fom_power_zero fail --says "--power-uw must be positive" -- \
+    python3 model/spectrum.py --bits "$modulator_tmp/streams/good.txt" --bin 11 --points 8192 --power-uw 0

@@ -55,11 +55,14 @@ vkrc  krc   0 dc 1
 * released a quarter clock before edge hold, and until then the first tap
 * toggles and the later taps follow it. A release on a noise step at
 * mid-clock stops the transient of the schematic with a 6.25 ns maximum step
-* (timestep too small). Digital events put no time point of
-* their own, and a bridge reads its input at the last time point, so
-* vsample sets breakpoints 1 ns before each edge, where the comparator reads
-* y, and at the ends of the tap ramps, which start 1 ns after the edge.
-vsample sample 0 pulse(0 1 {clock - edge} {edge} {edge} {edge + 1p} {clock})
+* (timestep too small).
+*
+* Digital events put no time point of their own, and a bridge reads its
+* input at the last time point. vsample therefore sets breakpoints 1 ns
+* before each edge, where the comparator reads y, and at the start and end of
+* the tap ramps, 1 ns and 2 ns after the edge. Its fall ends where the next
+* rise starts, so it adds no breakpoint of its own.
+vsample sample 0 pulse(0 1 {clock - edge} {2 * edge} {clock - 3 * edge} {edge} {clock})
 rsample sample 0 1k
 aclock [clk] clock_file
 .model clock_file d_source(input_file="clock.txt")
@@ -133,7 +136,9 @@ ar6   b5   clk null null b6 nb6 register
 .model inverter d_inverter(rise_delay=1p fall_delay=1p)
 .model and2 d_and(rise_delay=1p fall_delay=1p)
 .model or2 d_or(rise_delay=1p fall_delay=1p)
-.model register d_dff(clk_delay={edge} set_delay={edge} reset_delay={edge} ic=0 rise_delay=1p fall_delay=1p)
+* The register's output delay adds to its clock delay, so the taps start
+* their ramps at 1 ns, on vsample's breakpoint.
+.model register d_dff(clk_delay={edge - 1p} set_delay={edge} reset_delay={edge} ic=0 rise_delay=1p fall_delay=1p)
 
 * ------------------------------------------------------------------------------
 * Tap drive and the register as +-1
@@ -181,7 +186,7 @@ alter vkrc dc = $&k_rc
 * Transient from the unpowered start, kept from a quarter clock after the
 * first kept edge, once the registers have settled, and a quarter clock from
 * the noise steps at mid-clock
-save x1 x2 x3 q1 noise i(vdd) i(vrefp)
+save x1 x2 x3 q1 noise i(vdd) i(vrefp) $vbn_probe $vbp_probe
 setplot const
 let first = (hold + discard) * clock + clock / 4
 let last = first + (points - 1) * clock
@@ -193,7 +198,7 @@ else
 end
 rusage traniter tranpoints
 
-* peak states and currents over the kept record
+* peak states, currents and the well biases over the kept record
 meas tran x1_max max x1 from=$&first to=$&last
 meas tran x1_min min x1 from=$&first to=$&last
 meas tran x2_max max x2 from=$&first to=$&last
@@ -202,6 +207,10 @@ meas tran x3_max max x3 from=$&first to=$&last
 meas tran x3_min min x3 from=$&first to=$&last
 meas tran vdd_a avg i(vdd) from=$&first to=$&last
 meas tran vrefp_a avg i(vrefp) from=$&first to=$&last
+meas tran vbn_lo min v($vbn_probe) from=$&first to=$&last
+meas tran vbn_hi max v($vbn_probe) from=$&first to=$&last
+meas tran vbp_lo min v($vbp_probe) from=$&first to=$&last
+meas tran vbp_hi max v($vbp_probe) from=$&first to=$&last
 let x1_peak = max(abs(x1_max), abs(x1_min))
 let x2_peak = max(abs(x2_max), abs(x2_min))
 let x3_peak = max(abs(x3_max), abs(x3_min))

@@ -35,7 +35,19 @@ done
 need_tools ngspice tclsh python3
 dir=$SIGNOFF_DIR
 mkdir -p "$dir" || fail "cannot make $dir"
-printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset num_threads=1\n' >"$dir/.spiceinit"
+# well-bias nets of the OTA: flat in the extracted netlist, in xota in the schematic
+if grep -qE '(^|[[:space:]])xota_vbn([[:space:]]|$)' "$SIGNOFF_NETLIST"; then
+    vbn_probe=xdut.xota_vbn vbp_probe=xdut.xota_vbp
+elif grep -qE '^xota[[:space:]]' "$SIGNOFF_NETLIST"; then
+    vbn_probe=xdut.xota.vbn vbp_probe=xdut.xota.vbp
+else
+    fail "no OTA well-bias nets (xota_vbn or an instance xota) in $SIGNOFF_NETLIST"
+fi
+{
+    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset num_threads=1\n'
+    printf 'set vbn_probe=%s\nset vbp_probe=%s\n' "$vbn_probe" "$vbp_probe"
+} >"$dir/.spiceinit"
+vdd=${SIGNOFF_VDD:-1.2}
 
 # ------------------------------------------------------------------------------
 # Input noise source
@@ -100,8 +112,11 @@ seconds=$(( $(date +%s) - start ))
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-tclsh "$here/figures.tcl" "$dir/modulator.log" $(( hold + discard + points )) "$seconds" \
-    || fail "no figures in $dir/modulator.log"
+tclsh "$here/figures.tcl" "$dir/modulator.log" $(( hold + discard + points )) "$seconds" "$vdd" \
+    >"$dir/figures.txt" || fail "no figures in $dir/modulator.log"
+cat "$dir/figures.txt"
+power=$(awk '$1 == "power_uw" && $2 == "=" { print $3 }' "$dir/figures.txt")
+[ -n "$power" ] || fail "no power_uw in $dir/figures.txt"
 export OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1
 python3 "$root/model/spectrum.py" --bits "$dir/bits.txt" --bin "$tone_bin" --points "$points" \
-    || fail "no spectrum of $dir/bits.txt"
+    --power-uw "$power" || fail "no spectrum of $dir/bits.txt"

@@ -23,7 +23,11 @@ rstate x 0 1t
 bout_p outp 0 v = v(vcm) - v(x) * scale / 2
 bout_n outn 0 v = v(vcm) + v(x) * scale / 2
 
-* supply and reference loads of the real block, none here
+* supply and reference loads of the real block, none here, and the OTA's
+* well-bias nets at 0.2 V of forward bias, under the names of the extracted
+* netlist
 rvdd  vdd  vss 1g
 riref iref vss 1g
+bvbn  xota_vbn vss v = 0.2
+bvbp  xota_vbp vss v = v(vdd) - 0.2
 .ends integrator
