@@ -43,7 +43,9 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - held: the extracted integrator (77 transistors, 32 resistors) would
        take 13.1 to 15.4 minutes a full run with the default solver and 6.9
        to 7.4 minutes with KLU, without room for the 25 % spread
-       (doc/sim_budget.md section 8.7)
+       (doc/sim_budget.md section 8.7); the modulator bench itself takes
+       13.4 to 14.7 minutes a run at five corners with KLU
+       (doc/sim_budget.md section 10, 1978c15)
    * - R4
      - Current budget undercounts; forward-only bias cannot lower the current
      - sizing check of the device study (doc/devices.md sections 6 and 7),
@@ -52,8 +54,10 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - sizing check passes in the tests; extracted OTA at five corners:
        28.9 uA to 31.4 uA with both wells inside 0.05 V to 0.35 V of forward
        bias (ota_op, doc/ota.md sections 3 and 10), 42.4 uA with the reference and
-       the DAC share of 10.8 uA at low resistors by hand; modulator bench
-       not yet built
+       the DAC share of 10.8 uA at low resistors by hand; the modulator
+       bench gives 37.9 uA to 43.3 uA at five corners with both wells
+       inside their window, 1.8 % to 2.8 % above the hand sum, outside the
+       sign-off run (doc/modulator.md section 8, 1978c15)
    * - R5
      - Short-form SNDR does not see flicker noise below about 1.5 kHz
      - static noise case at tt, white source against .noise within 0.5 dB;
@@ -89,9 +93,11 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - goals hold fu_khz between 150 kHz and 300 kHz (158.9 kHz to
        273.7 kHz extracted); the fault cap1_halved_fu_goal runs the window
        check on the patched copy (doc/integrator.md section 9); the c1 sweep
-       of ``make model`` gives 36.7 dB at the patch's c1 (doc/loop.md section
-       6), so the SNDR entry, which waits for the modulator bench, is
-       expected to be caught
+       of ``make model`` gives 36.7 dB at the patch's c1 for the reference
+       loop (doc/loop.md section 6), but the patched copy reads 83.17 dB at
+       ss_rchigh with the retuned loop (``signoff sim`` at 1978c15,
+       doc/modulator.md section 8), so the SNDR entry would not catch it
+       there: a listed miss; the entry is not added, for the CI time
    * - R9
      - Own deep n-well rule passes on its own planted fault
      - own guard-ring and deep n-well rule (checks/rings.lydrc) on the
@@ -260,8 +266,10 @@ signoff/pending until its test has run in full.
    * - R21
      - CI budget on two cores
      - a timed CI run on two cores, in the simulation-budget datasheet
-     - CI without the modulator bench timed at 44.8 minutes on two cores
-       (doc/sim_budget.md section 9); the modulator runs are not yet in
+     - open: CI without the modulator bench timed at 40.0 minutes on two
+       cores at 5882ca6; its ten runs of 13 to 15 minutes would add about
+       70 minutes, so the rows are not entered (doc/sim_budget.md
+       section 10)
    * - R22
      - Short-form scatter and window
      - spectrum script's tests on synthetic records and the full-form

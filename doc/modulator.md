@@ -168,13 +168,18 @@ The time points needed care. Digital events put no time point of their own,
 and a bridge reads its input at the last time point before the event, which
 under ngspice's own step control lay up to 130 ns before the edge. The
 comparator then decided on a stale y, and the loop with the behavioural first
-integrator and the reference loop's constants read 83.9 dB against 101.7 dB
-in the model. vsample, a pulse
-source, now sets breakpoints 1 ns before each edge and at the ends of the tap
-ramps. XSPICE integrator models for x2 and x3 took three times the iterations
-of the capacitors (68.8 against 19.9 a clock) and were dropped. A release on a
-noise step at mid-clock stopped the schematic run with a 6.25 ns maximum step
-(timestep too small), so the release lies a quarter clock before the edge.
+integrator and the reference loop's constants read 83.9 dB against 101.7 dB in
+the model. vsample, a pulse source, now sets breakpoints 1 ns before each edge
+and at the ends of the tap ramps. From commit 1978c15 its fall ends where the
+next rise starts and the registers switch exactly 1 ns after the edge, so the
+pulse shares its breakpoints with the tap ramps (48 in place of 52 points a
+clock on the schematic in a scratch run of 1,008 clocks, 74 s in place of 89
+s, and 96.40 dB in place of 96.05 dB for the behavioural integrator's full
+form, whose model mean is 96.35 dB). XSPICE integrator models for x2 and x3
+took three times the iterations of the capacitors (68.8 against 19.9 a clock)
+and were dropped. A release on a noise step at mid-clock stopped the schematic
+run with a 6.25 ns maximum step (timestep too small), so the release lies a
+quarter clock before the edge.
 
 The figures printed are listed below.
 
@@ -183,7 +188,10 @@ The figures printed are listed below.
 | sndr_db, signal_dbfs, noise_dbfs | in-band SNDR and the powers against a full-scale sine (section 5) |
 | spur_dbc, spur_khz | largest counted bin and its seven bins, against the tone |
 | x1_peak, x2_peak, x3_peak | largest state over the kept record, full scales |
-| current_ua, vdd_share_ua, vrefp_share_ua | mean current from vdd and vrefp over the kept record, and the two shares |
+| current_ua, vdd_share_ua, vrefp_share_ua | mean current from vdd and vrefp over the kept record, the 200 nA reference included, and the two shares |
+| power_uw | vdd times the vdd share plus 0.9 V times the vrefp share (from 1978c15) |
+| enob, fom_fj | (sndr_db - 1.76) / 6.02 and the Walden figure power_uw / (2^enob x 40 kHz), of the first integrator only (from 1978c15) |
+| fbb_n_min_v, fbb_n_max_v, fbb_p_min_v, fbb_p_max_v, well_flag | forward bias of the OTA's p-wells (vbn) and n-wells (vdd - vbp) over the kept record, and 1 where one leaves 0.05 V to 0.35 V (from 1978c15) |
 | r_unit_kohm, c_tile_ff, k_rc | the kit's tap unit and MiM tile, and the RC scale of x2, x3 and g |
 | source_sigma_uv | sigma of the source, 0 for none |
 | iterations_per_clock, points_per_clock, run_s | cost of the transient and the run's wall time |
@@ -221,7 +229,9 @@ apart and the bench is held to their mean. Table 6.1 gives the figures of
 | no source, full form (65536 points, bin 86) | 96.045 dB | 96.350 dB | 0.506 dB | 95.11 dB to 97.40 dB | -0.305 dB |
 | 200 nV/sqrt(Hz) white, short form, the bench's draws in the model (4 phases) | 82.446 dB | 82.590 dB | 0.401 dB | 82.02 dB to 83.02 dB | -0.144 dB |
 
-Both lie within the 1 dB of the comparison. The cases also put the bound just
+With the sampling pulse of commit 1978c15 the same cases read 96.398 dB
+(+0.048 dB) and 82.904 dB (+0.314 dB) against the same model means. Both
+forms lie within the 1 dB of the comparison. The cases also put the bound just
 above and just below the measured difference, and refuse a missing run, a
 stream of the wrong length and a stream without its draws.
 
@@ -272,21 +282,85 @@ of 9.26 uA on the schematic is that of six taps at 0.45 V over the tap
 units at tt (6 x 0.45 V / 294.665 kOhm = 9.16 uA) plus the drivers' switching
 charge.
 
-## 8. Run time
+## 8. Extracted integrator at five corners
+
+Table 8.1 gives the bench on the extracted integrator with the source sized
+from its own .noise run at each corner, from `signoff sim
+signoff/integrator.toml modulator_noise` at commit 1978c15, the five corners
+side by side on six cores while a CI run used two others. These are not
+sign-off runs, because the bench is not yet entered as the bench modulator of
+the rows (section 9).
+
+| Corner | sndr_db | current_ua (vdd, vrefp) | fom_fj | x1, x2, x3 peaks | FBB n, FBB p | Source | iterations, points a clock | run_s |
+|---|---|---|---|---|---|---|---|---|
+| tt | 84.93 | 40.51 (30.88, 9.63) | 79.3 | 0.200, 0.204, 0.255 | 0.235 V to 0.237 V, 0.232 V to 0.236 V | 152.73 nV | 168.9, 54.9 | 853 |
+| ss_rchigh | 81.45 | 37.93 (29.48, 8.44) | 111.3 | 0.152, 0.184, 0.241 | 0.278 V to 0.280 V, 0.274 V to 0.277 V | 155.12 nV | 167.4, 55.1 | 858 |
+| ff_rclow | 84.53 | 43.31 (32.15, 11.17) | 88.3 | 0.327, 0.289, 0.276 | 0.187 V to 0.191 V, 0.185 V to 0.192 V | 150.58 nV | 171.6, 55.2 | 880 |
+| ss_rclow | 83.96 | 40.97 (29.80, 11.16) | 88.9 | 0.359, 0.353, 0.282 | 0.276 V to 0.281 V, 0.273 V to 0.280 V | 151.79 nV | 162.1, 53.1 | 801 |
+| ff_rchigh | 83.48 | 40.31 (31.88, 8.43) | 93.9 | 0.160, 0.193, 0.245 | 0.189 V to 0.190 V, 0.188 V to 0.190 V | 153.90 nV | 170.3, 55.0 | 865 |
+
+The SNDR lies 5.4 dB to 8.9 dB above the row of 76 dB at every corner, and
+the stretch row of 82 dB misses at ss_rchigh by 0.55 dB, the corner that the
+loop table names as the lowest (90.1 dB before noise). The current lies 6.7 uA
+to 12.1 uA below the row of 50 uA, and both wells stay inside their window
+(well_flag 0). The peaks of x1 at the low-RC corners, 0.33 and 0.36 of full
+scale, lie below the model's 0.42 and 0.43 over its longer record.
+
+The current is compared with the hand sum of the OTA's current (ota_op on the
+extracted OTA, doc/ota.md section 3), the 200 nA reference and the DAC's
+6 x (vrefp - vcm) / R, with R the bench's own tap unit at the corner. The
+vrefp share lies 3.6 % to 6.0 % above the DAC term, the charge of the drivers,
+and the sum 1.8 % to 2.8 % above the hand figure, so a factor of 2 or a
+missing share would show.
+
+| Corner | OTA | DAC by hand | Hand sum | Bench | Difference |
+|---|---|---|---|---|---|
+| tt | 30.30 uA | 9.16 uA | 39.66 uA | 40.51 uA | +2.1 % |
+| ss_rchigh | 28.88 uA | 7.97 uA | 37.05 uA | 37.93 uA | +2.4 % |
+| ff_rclow | 31.44 uA | 10.78 uA | 42.42 uA | 43.31 uA | +2.1 % |
+| ss_rclow | 28.88 uA | 10.78 uA | 39.86 uA | 40.97 uA | +2.8 % |
+| ff_rchigh | 31.44 uA | 7.97 uA | 39.61 uA | 40.31 uA | +1.8 % |
+
+The FoM of 79 fJ to 111 fJ covers the first integrator only. It uses the
+measured SNDR and the power drawn from vdd and vrefp, and holds nothing of the
+second and third integrators, the comparator or the DAC logic.
+
+The halved cap1 of the fault patch (tests/faults/cap1_halved.patch, 16 tiles
+in place of 30) was run once in a patched copy at ss_rchigh, the corner that
+binds, by `signoff sim signoff/integrator.toml modulator_noise --corner
+ss_rchigh` at commit 1978c15. It read 83.17 dB, above the 81.45 dB of the
+intact integrator there and far above the row of 76 dB, with x1 peaking at
+0.269 of full scale, 40.0 uA and 738 s. The SNDR row does not catch the
+fault at that corner, and this is listed as a miss. The loop retuned for the
+spread of the passives tolerates c1 at 0.77 x 1.87 = 1.44 times nominal, where
+the reference loop's c1 sweep gave 36.7 dB at 1.875. The fault is still caught
+by the window on integ.fu_khz (cap1_halved_fu_goal). The patched copy was not
+run at ff_rclow, where c1 reaches about 2.5 times nominal.
+
+## 9. Run time
 
 A run of 8,688 clocks takes 11 to 14 minutes on one thread, past the 8-minute
-bound of the plan. Of the 52 points of a quiet clock on the schematic, about
+bound of the plan, and 13.4 to 14.7 minutes on the extracted integrator at the
+five corners (Table 8.1). Of the 52 points of a quiet clock on the schematic, about
 16 lie in the 1 ns tap ramp, where the drivers switch, and about 15 more
 follow it while the step grows back by factors of two. The breakpoint at the
 end of the sampling pulse's rise costs about 4 more. Reducing the cost is the
 work of the next step with the rows (R3, R13, R21).
 
-## 9. Open items
+The sign-off run would hold ten such runs: the rows at five corners, and the
+halved-cap1 fault, which runs the SNDR row alone at five corners again. At
+14 minutes each they take about 70 minutes on two cores before the present
+sign-off checks and tests, which took 40 minutes in CI at commit 5882ca6
+(doc/sim_budget.md section 10), against the plan's budget of 48 minutes and
+the limit of 60. The bench is therefore not entered as the bench modulator,
+and the rows stay pending.
+
+## 10. Open items
 
 The rows integrator:spec:sndr and integrator:spec:current, the stretch rows
-sndr_stretch and fom, the halved-cap1 fault and the run time against the
-8-minute bound are entered with the bench named modulator in the next step,
-and stay in signoff/pending until then. Findings R18, R20 and R22 stay open
+sndr_stretch and fom and the halved-cap1 fault stay in signoff/pending with
+the figures of Table 8.1, because ten runs of the bench do not fit the CI
+time on two cores (section 9). Findings R18, R20 and R22 stay open
 there: R18 and R20 until the bench's SNDR and peak states are run at the five
 corners after extraction, R22 until the full form is compared with the short
 form above 732 Hz.

@@ -497,3 +497,44 @@ present tests. This leaves about 3 minutes of the plan's budget of 48 minutes
 on two cores. The modulator bench of the next issues adds ten runs of about
 7 to 8 minutes each (section 8.7), which do not fit beside the present runs,
 so the budget is taken up again with that bench.
+
+## 10. Modulator bench
+
+The modulator bench (doc/modulator.md) was timed on one thread a run, with
+other runs on the remaining cores. Table 10.1 gives the wall times against the
+plan's bound of 8 minutes a run.
+
+| Run | Commit | Wall time | Iterations a clock | Points a clock |
+|---|---|---|---|---|
+| schematic, tt, no source | 060483e | 705 s | 160.2 | 52.2 |
+| schematic, tt, no source, repeat | 7ac897f | 683 s | 160.2 | 52.2 |
+| schematic, tt, 152.728 nV/sqrt(Hz) | 7ac897f | 778 s | 182.5 | 55.7 |
+| schematic, tt, the same with a 6.25 ns maximum step | 7ac897f | 1121 s | 255.4 | 86.8 |
+| extracted, tt, sized source | 060483e | 850 s | 176.0 | 58.5 |
+| extracted, tt, sized source, repeat | 1978c15 | 853 s | 168.9 | 54.9 |
+| extracted, ss_rchigh | 1978c15 | 858 s | 167.4 | 55.1 |
+| extracted, ff_rclow | 1978c15 | 880 s | 171.6 | 55.2 |
+| extracted, ss_rclow | 1978c15 | 801 s | 162.1 | 53.1 |
+| extracted, ff_rchigh | 1978c15 | 865 s | 170.3 | 55.0 |
+
+Every run lies past the bound, 13.4 to 14.7 minutes on the extracted
+integrator, the slower repeat at tt 853 s. The cost has two causes. The
+clock holds about 55 points, of which about 16 lie in the 1 ns tap ramp, where
+the drivers switch, and about 15 follow it while ngspice's step grows back by
+factors of two after the breakpoint. An iteration costs about 0.57 ms, of which
+the kit resistors take more than half (section 8.3). The sampling pulse of
+commit 1978c15 removes one breakpoint a clock and cut a scratch schematic run
+of 1,008 clocks from 89 s to 74 s, and its effect on the extracted runs above
+is within the spread of the machine. Tap ramps of 2 ns left the count of points
+unchanged, and `method=gear` raised it to 67 a clock.
+
+The sign-off run with the rows would hold ten such runs (the rows at five
+corners, and the halved-cap1 fault on the SNDR row at five corners), about
+140 core-minutes or 70 minutes on two cores. CI at commit 5882ca6, without the
+modulator bench, took 2401 s (40.0 minutes) on a clean clone under `taskset
+-c 0,1 bash .ci/run`, with the runs of Table 10.1 on the other six cores. The
+rows therefore do not fit the plan's 48 minutes nor the limit of 60, and the
+bench is not entered as the bench modulator of the rows (finding R21 stays
+open). For the ten runs to fit beside the present 40 minutes, a run would have to
+fall to about 1.6 minutes for the plan's budget and about 4 minutes for the
+limit.
