@@ -361,6 +361,7 @@ The rows integrator:spec:sndr and integrator:spec:current, the stretch rows
 sndr_stretch and fom and the halved-cap1 fault stay in signoff/pending with
 the figures of Table 8.1, because ten runs of the bench do not fit the CI
 time on two cores (section 9). Findings R18, R20 and R22 stay open
-there: R18 and R20 until the bench's SNDR and peak states are run at the five
-corners after extraction, R22 until the full form is compared with the short
-form above 732 Hz.
+there: R18 and R20 until the bench's SNDR and peak states at the five corners
+after extraction, which Table 8.1 gives from signoff sim, are part of the
+sign-off run, R22 until the full form is compared with the short form above
+732 Hz.
