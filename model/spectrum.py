@@ -101,6 +101,48 @@ def sndr(record, bin_index, fs=4e6, low=20.0, high=20e3):
     }
 
 
+def sum_scatter(points, counted):
+    """Relative standard deviation of a sum of windowed bins of white
+    Gaussian noise, from the correlation of neighbouring bins."""
+    window = blackman_harris(points)
+    kernel = np.abs(np.fft.fft(window ** 2))
+    kernel = kernel / kernel[0]
+    counted = np.asarray(counted)
+    lags = np.abs(counted[:, None] - counted[None, :])
+    return float(np.sqrt(np.sum(kernel[lags] ** 2)) / counted.size)
+
+
+def write_table(path, record, fs, bin_index, floor_uv, rows_per_decade=60, fullscale=0.9):
+    """Spectrum in dBFS a bin, the peak of a full-scale tone at 0 dBFS, in
+    log-spaced rows of the mean and the largest bin."""
+    record = np.asarray(record, dtype=float)
+    points = record.size
+    window = blackman_harris(points)
+    power = np.abs(np.fft.rfft(record * window)) ** 2 * 4.0 / np.sum(window) ** 2
+    bins = np.arange(1, points // 2 + 1)
+    decades = np.log10(bins[-1])
+    edges = np.unique(np.floor(np.logspace(0.0, decades, int(np.ceil(decades * rows_per_decade)) + 1)
+                               + 1e-9).astype(int))
+    edges[-1] = bins[-1] + 1
+
+    # a white input density of floor_uv over the band, a bin of it
+    variance = (floor_uv * 1e-6 / fullscale) ** 2 / (20e3 - 20.0) * fs / 2.0
+    floor = variance * np.sum(window ** 2) * 4.0 / np.sum(window) ** 2
+    try:
+        with open(path, "w") as handle:
+            handle.write("# spectrum of a modulator record, written by model/spectrum.py\n")
+            handle.write(f"# points = {points}\n# fs_hz = {fs:.10g}\n# tone_hz = {bin_index * fs / points:.10g}\n")
+            handle.write(f"# floor_uv = {floor_uv:g}\n# floor_dbfs = {10.0 * np.log10(floor):.3f}\n")
+            handle.write("# frequency_hz bins mean_dbfs peak_dbfs\n")
+            for low, high in zip(edges[:-1], edges[1:]):
+                group = power[low:high]
+                frequency = np.mean(np.arange(low, high)) * fs / points
+                handle.write(f"{frequency:.6g} {high - low} {10.0 * np.log10(np.mean(group) + 1e-30):.3f} "
+                             f"{10.0 * np.log10(np.max(group) + 1e-30):.3f}\n")
+    except OSError as error:
+        raise SpectrumError(f"cannot write {path}: {error.strerror}")
+
+
 def read_stream(path, points, column=1):
     """Bit stream of a wrdata file: one line a clock, the bit in the given
     column (after the time), each exactly +1 or -1."""
@@ -135,11 +177,19 @@ def main(argv):
     parser.add_argument("--points", type=int, required=True, help="bits the stream must hold")
     parser.add_argument("--fs", type=float, default=4e6)
     parser.add_argument("--power-uw", type=float, help="power of the first integrator, for the Walden FoM")
+    parser.add_argument("--above", type=float, help="also the noise from this frequency to the band edge")
+    parser.add_argument("--table", help="log-spaced spectrum table to write")
+    parser.add_argument("--floor-uv", type=float, default=8.82, help="input noise of the table's floor line")
     args = parser.parse_args(argv)
     if args.power_uw is not None and not args.power_uw > 0:
         parser.error(f"--power-uw must be positive, found {args.power_uw:g}")
+    if args.above is not None and not 20.0 < args.above < 20e3:
+        parser.error(f"--above must lie inside the band, found {args.above:g}")
+    if not args.floor_uv > 0:
+        parser.error(f"--floor-uv must be positive, found {args.floor_uv:g}")
 
-    result = sndr(read_stream(args.bits, args.points), args.bin, fs=args.fs)
+    record = read_stream(args.bits, args.points)
+    result = sndr(record, args.bin, fs=args.fs)
 
     # powers against a full-scale sine of amplitude 1 (power 1/2)
     scale = 2.0 / (result["points"] * result["window_power"]) / 0.5
@@ -150,6 +200,15 @@ def main(argv):
     print(f"spur_khz = {result['spur_hz'] / 1e3:.4f}")
     print(f"band_bins = {result['band_bins']}")
     print(f"counted_bins = {result['counted_bins']}")
+    if args.above is not None:
+        above = sndr(record, args.bin, fs=args.fs, low=args.above)
+        first, last = band_bins(record.size, args.fs, args.above, 20e3)
+        band = np.arange(first, last + 1)
+        counted = band[(np.abs(band - args.bin) > GUARD) & (band > GUARD)]
+        print(f"noise_above_dbfs = {10.0 * np.log10(above['noise'] * scale):.3f}")
+        print(f"noise_above_sigma = {sum_scatter(record.size, counted):.4f}")
+    if args.table is not None:
+        write_table(args.table, record, args.fs, args.bin, args.floor_uv)
     if args.power_uw is not None:
         enob = (result["sndr_db"] - 1.76) / 6.02
         print(f"enob = {enob:.4f}")

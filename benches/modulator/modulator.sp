@@ -4,25 +4,26 @@
 * ------------------------------------------------------------------------------
 * run.sh puts the corner header, the netlist, loop_constants.inc and run.inc
 * (the source vnoise on net noise, the lengths hold, discard and points in
-* clocks, the tone's bin of the record, and max_step, zero for ngspice's own
-* step control) in front of this deck, in place of its title line. Every
+* clocks, the tone's bin of the record and its amplitude tone_v, the source
+* vgain that scales it, and max_step, zero for ngspice's own step control) in
+* front of this deck, in place of its title line. Every
 * element below except the integrator is an ideal element of the bench.
 
 .param clock     = 250n
 .param fullscale = 0.9
 .param tone_hz   = {tone_bin / (points * clock)}
-.param tone_v    = 0.45
 .param release   = {hold * clock - clock / 4}
 .param edge      = 1n
 .param rkit_ref  = 294.6k
 .param ckit_ref  = {15.27p / 30}
-.csparam clock    = {clock}
-.csparam hold     = {hold}
-.csparam discard  = {discard}
-.csparam points   = {points}
-.csparam rkit_ref = {rkit_ref}
-.csparam ckit_ref = {ckit_ref}
-.csparam max_step = {max_step}
+.csparam clock     = {clock}
+.csparam fullscale = {fullscale}
+.csparam hold      = {hold}
+.csparam discard   = {discard}
+.csparam points    = {points}
+.csparam rkit_ref  = {rkit_ref}
+.csparam ckit_ref  = {ckit_ref}
+.csparam max_step  = {max_step}
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -74,8 +75,8 @@ arun   [run_a] [run] adc_run
 * Input tone and noise, from the release
 * ------------------------------------------------------------------------------
 vtone tone 0 sin(0 {tone_v} {tone_hz} {release} 0 0)
-bin_p inp  0 v = v(vcm) + v(run_a) * (v(tone) + v(noise)) / 2
-bin_n inn  0 v = v(vcm) - v(run_a) * (v(tone) + v(noise)) / 2
+bin_p inp  0 v = v(vcm) + v(run_a) * (v(tone) * v(gain) + v(noise)) / 2
+bin_n inn  0 v = v(vcm) - v(run_a) * (v(tone) * v(gain) + v(noise)) / 2
 
 * ------------------------------------------------------------------------------
 * Device under test and load
@@ -186,7 +187,7 @@ alter vkrc dc = $&k_rc
 * Transient from the unpowered start, kept from a quarter clock after the
 * first kept edge, once the registers have settled, and a quarter clock from
 * the noise steps at mid-clock
-save x1 x2 x3 q1 noise i(vdd) i(vrefp) $vbn_probe $vbp_probe
+save x1 x2 x3 q1 noise tone gain i(vdd) i(vrefp) $vbn_probe $vbp_probe
 setplot const
 let first = (hold + discard) * clock + clock / 4
 let last = first + (points - 1) * clock
@@ -216,11 +217,15 @@ let x2_peak = max(abs(x2_max), abs(x2_min))
 let x3_peak = max(abs(x3_max), abs(x3_min))
 print x1_peak x2_peak x3_peak
 
-* bits and noise draws at the record instants
-linearize q1 noise
+* bits and noise draws at the record instants, and the first state with the
+* input in full scales
+linearize q1 noise x1 tone gain
 let bit = 2 * v(q1) - 1
 let drawn = v(noise)
+let state = v(x1)
+let input = v(tone) * v(gain) / fullscale
 set wr_singlescale
 wrdata bits.txt bit drawn
+wrdata states.txt bit state input
 .endc
 .end

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------------
-# run.sh : short-form modulator bench of the first integrator
+# run.sh : modulator bench of the first integrator
 # ------------------------------------------------------------------------------
 set -u
 
@@ -9,19 +9,24 @@ root=$(cd "$here/../.." && pwd)
 # shellcheck source=benches/lib/common.sh
 source "$root/benches/lib/common.sh"
 
-usage="usage: run.sh short|full sized|none|DENSITY_NV [MAX_STEP_NS]"
+usage="usage: run.sh short|full|overload sized|shaped|none|DENSITY_NV [MAX_STEP_NS]"
 form=${1:-}
 source_form=${2:-}
 max_step=${3:-0}
 hold=240
 discard=256
+# the overload form keeps the short form's tone and steps it to 0 dBFS for
+# 2000 clocks from clock 1024 of its record, after more than a tone period
+overload_from=0
+overload_clocks=0
 case $form in
-    short) points=8192;  tone_bin=11 ;;
-    full)  points=65536; tone_bin=86 ;;
+    short)    points=8192;  tone_bin=11 ;;
+    full)     points=65536; tone_bin=86 ;;
+    overload) points=4096;  tone_bin=5.5; overload_from=1024; overload_clocks=2000 ;;
     *) fail "$usage" ;;
 esac
 case $source_form in
-    sized|none) ;;
+    sized|shaped|none) ;;
     *) [[ $source_form =~ ^[0-9]+(\.[0-9]+)?$ ]] && [ "$source_form" != 0 ] || fail "$usage" ;;
 esac
 [[ $max_step =~ ^[0-9]+(\.[0-9]+)?$ ]] || fail "MAX_STEP_NS must be a number of ns, not $max_step"
@@ -49,6 +54,12 @@ fi
 } >"$dir/.spiceinit"
 vdd=${SIGNOFF_VDD:-1.2}
 
+# tone level in dBFS (0 dBFS is an amplitude of 0.9 V), half scale unless set
+level=${SIGNOFF_LEVEL:--6.0206}
+[[ $level =~ ^-?[0-9]+(\.[0-9]+)?$ ]] && awk -v level="$level" 'BEGIN { exit !(level <= 6) }' \
+    || fail "SIGNOFF_LEVEL must be a level in dBFS of at most 6, not $level"
+[ "$form" != overload ] || [ -z "${SIGNOFF_LEVEL:-}" ] || fail "the overload form takes no SIGNOFF_LEVEL"
+
 # ------------------------------------------------------------------------------
 # Input noise source
 # ------------------------------------------------------------------------------
@@ -60,6 +71,11 @@ case $source_form in
             || fail "the noise bench failed (see $dir/noise.out)"
         tclsh "$root/benches/noise/source.tcl" "$dir/noise/noise.log" "$dir/run.inc" \
             || fail "no source sizing"
+        ;;
+    shaped)
+        SIGNOFF_DIR=$dir/noise bash "$root/benches/noise/run.sh" noise >"$dir/noise.out" \
+            || fail "the noise bench failed (see $dir/noise.out)"
+        tclsh "$here/shape.tcl" "$dir/noise/density.txt" "$dir/run.inc" || fail "no shaped source"
         ;;
     none)
         echo ".param noise_sigma = 0" >"$dir/run.inc"
@@ -75,13 +91,29 @@ case $source_form in
 esac
 {
     echo ".param hold = $hold discard = $discard points = $points tone_bin = $tone_bin max_step = ${max_step}n"
+    awk -v level="$level" 'BEGIN { printf ".param tone_v = %.10g\n", 0.9 * 10 ^ (level / 20) }'
     if [ "$source_form" = none ]; then
         echo "vnoise noise 0 dc 0"
+    elif [ "$source_form" = shaped ]; then
+        # trnoise samples fall on the clock edges, away from the comparator's
+        # sampling point 1 ns before them, and are linear in between
+        echo "vnoise noise 0 dc 0 trnoise({noise_sigma} {clock} {noise_exponent} {noise_flicker})"
     else
         echo "vnoise noise 0 dc 0 trrandom(2 {clock} {clock / 2} {noise_sigma} 0)"
     fi
+    if [ "$overload_clocks" -gt 0 ]; then
+        # amplitude doubled at mid-clock, the tone's own level otherwise
+        awk -v start=$(( hold + discard + overload_from )) -v clocks=$overload_clocks 'BEGIN {
+            clock = 250e-9; edge = 1e-9
+            from = (start + 0.5) * clock; to = from + clocks * clock
+            printf "vgain gain 0 pwl(0 1 %.12e 1 %.12e 2 %.12e 2 %.12e 1)\n", from, from + edge, to, to + edge
+        }'
+    else
+        echo "vgain gain 0 dc 1"
+    fi
 } >>"$dir/run.inc"
 grep -E '^\.param noise_sigma = ' "$dir/run.inc" | awk '{ printf "source_sigma_uv = %.6g\n", $4 * 1e6 }'
+echo "level_dbfs = $level"
 
 # clock edges, as the deck reads them
 awk -v clocks=$(( hold + discard + points + 1 )) 'BEGIN {
@@ -117,6 +149,11 @@ tclsh "$here/figures.tcl" "$dir/modulator.log" $(( hold + discard + points )) "$
 cat "$dir/figures.txt"
 power=$(awk '$1 == "power_uw" && $2 == "=" { print $3 }' "$dir/figures.txt")
 [ -n "$power" ] || fail "no power_uw in $dir/figures.txt"
+if [ "$form" = overload ]; then
+    tclsh "$here/recovery.tcl" "$dir/states.txt" "$overload_from" "$overload_clocks" \
+        || fail "no recovery figures from $dir/states.txt"
+    exit 0
+fi
 export OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 MKL_NUM_THREADS=1
 python3 "$root/model/spectrum.py" --bits "$dir/bits.txt" --bin "$tone_bin" --points "$points" \
-    --power-uw "$power" || fail "no spectrum of $dir/bits.txt"
+    --power-uw "$power" --above 732 --table "$dir/spectrum.txt" || fail "no spectrum of $dir/bits.txt"

@@ -77,6 +77,8 @@ print density_100hz_nv density_1khz_nv density_10khz_nv
 * Band integral, and the integral of every device
 noise v(outp, outn) vsig dec 1000 20 20k 1
 print all > devices.txt
+* Density curve of the band, for the shaped source of the modulator's full form
+wrdata density.txt noise3.inoise_spectrum
 let total_uv = 1e6 * inoise_total
 print total_uv
 
