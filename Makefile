@@ -83,13 +83,14 @@ OTA_PARTS    := $(foreach entry,$(OTA_INSTANCES),$(TILE_BUILD)/$(word 1,$(subst 
                 $(TILE_BUILD)/res_sense.spice
 INTEGRATOR_PARTS := $(addprefix $(TILE_BUILD)/,$(addsuffix .spice,mim_cap1 res_dac dac_n dac_p))
 
-.PHONY: all build venv leaves tilers blocks signoff test study passives arrays ota noise model modulator FORCE \
+.PHONY: all build venv leaves tilers blocks views signoff test study passives arrays ota noise model modulator \
+        modulator-full modulator-levels modulator-overload FORCE \
         $(LEAVES) \
         $(INSTANCE_NAMES)
 
 all: build signoff
 
-build: leaves tilers blocks
+build: leaves tilers blocks views
 
 # ------------------------------------------------------------------------------
 # Python venv
@@ -165,6 +166,19 @@ $(BLOCK_BUILD)/integrator.spice: blocks/integrator/integrator.spice $(BLOCK_BUIL
 	{ echo "* integrator.spice : written by make from blocks/integrator/integrator.spice, the OTA and the tiler subcircuits"; \
 	  cat $(BLOCK_BUILD)/ota.spice $(INTEGRATOR_PARTS) blocks/integrator/integrator.spice; } >$@
 
+# ------------------------------------------------------------------------------
+# Hand-over views: the LEF abstract, which signoff holds to views/integrator.lef
+# (copy it there after a change of the layout)
+# ------------------------------------------------------------------------------
+VIEW_BUILD := $(BUILD)/views
+
+views: $(VIEW_BUILD)/integrator.lef
+
+$(VIEW_BUILD)/integrator.lef: views/lef.tcl $(BLOCK_BUILD)/integrator.mag
+	@mkdir -p $(VIEW_BUILD)
+	LEAF_DIR=$(LEAF_BUILD) TILE_DIR=$(TILE_BUILD) BLOCK_DIR=$(BLOCK_BUILD) LEF=$@ $(MAGIC) views/lef.tcl </dev/null \
+	    >$(VIEW_BUILD)/lef.log 2>&1 || { cat $(VIEW_BUILD)/lef.log; exit 1; }
+
 # OTA layout: the tiler instances of the schematic, placed and routed
 $(BLOCK_BUILD)/ota.mag: blocks/ota/ota.tcl blocks/lib/route.tcl blocks/ota/ota.spice $(OTA_PARTS) $(LEAF_LIB) \
                        $(TILER_LIB)
@@ -225,6 +239,60 @@ modulator: build venv
 	signoff sim $(SIGNOFF_CFG) modulator_quiet --schematic --corner tt
 	signoff sim $(SIGNOFF_CFG) modulator_density --schematic --corner tt
 	signoff sim $(SIGNOFF_CFG) modulator_density_fine --schematic --corner tt
+
+# ------------------------------------------------------------------------------
+# Modulator on the extracted integrator, outside CI
+# ------------------------------------------------------------------------------
+# modulator-full: the full form twice at tt and once at ss_rchigh, side by
+# side, against the short form at both corners, and the spectrum picture.
+# modulator-levels: the short form from -80 dBFS to 0 dBFS at tt beside the
+# Python loop fed with the same draws, and the level picture.
+empty          :=
+space          := $(empty) $(empty)
+comma          := ,
+MODULATOR_RUNS := $(BUILD)/runs/modulator
+COMMIT         := $(shell git rev-parse --short HEAD)
+LEVELS         := -80 -70 -60 -50 -40 -30 -20 -10 -6.02 -3 -1 0
+FULL_RUNS      := full_tt_a:tt full_tt_b:tt full_ss_rchigh:ss_rchigh
+
+modulator-full: build venv
+	rm -rf $(MODULATOR_RUNS)/full_* $(MODULATOR_RUNS)/short
+	mkdir -p $(MODULATOR_RUNS)
+	status=0; \
+	for run in $(FULL_RUNS); do \
+	    signoff sim $(SIGNOFF_CFG) modulator_full --corner $${run#*:} -j 1 \
+	        --out $(MODULATOR_RUNS)/$${run%:*} >$(MODULATOR_RUNS)/$${run%:*}.txt 2>&1 & \
+	done; \
+	signoff sim $(SIGNOFF_CFG) modulator_noise --corner tt,ss_rchigh -j 2 \
+	    --out $(MODULATOR_RUNS)/short >$(MODULATOR_RUNS)/short.txt 2>&1 || status=1; \
+	for run in $(FULL_RUNS); do wait -n || status=1; done; \
+	exit $$status
+	for run in $(FULL_RUNS); do \
+	    tclsh benches/modulator/forms.tcl $(MODULATOR_RUNS)/short/spec/modulator_noise/$${run#*:} \
+	        $(MODULATOR_RUNS)/$${run%:*}/spec/modulator_full/$${run#*:} || exit 1; \
+	done
+	sed '1a # run = make modulator-full, run full_tt_a (signoff sim modulator_full --corner tt), extracted, commit $(COMMIT)' \
+	    $(MODULATOR_RUNS)/full_tt_a/spec/modulator_full/tt/spectrum.txt >doc/figures/spectrum_full_tt.txt
+	tclsh doc/figures/plot.tcl spectrum doc/figures/spectrum_full_tt.txt doc/figures/spectrum_full_tt.svg
+
+modulator-levels: build venv
+	rm -rf $(MODULATOR_RUNS)/levels
+	signoff sim $(SIGNOFF_CFG) modulator_level --corner tt --at level=$(subst $(space),$(comma),$(LEVELS)) \
+	    -j 4 --out $(MODULATOR_RUNS)/levels
+	# the model's figure beside each run, not a bound: at high levels one
+	# record's quantisation noise scatters by several dB
+	for folder in $(MODULATOR_RUNS)/levels/spec/modulator_level/tt_level_*; do \
+	    level=$$(awk '$$1 == "level_dbfs" { print $$3 }' $$folder/command.log); \
+	    python3 benches/modulator/compare.py --run $$folder --points 8192 --bin 11 --corner tt \
+	        --level $$level --draws --tolerance 100 >$$folder/compare.txt || exit 1; \
+	done
+	tclsh benches/modulator/levels.tcl doc/figures/sndr_level_tt.txt \
+	    "make modulator-levels (signoff sim modulator_level --corner tt --at level=...), extracted, commit $(COMMIT)" \
+	    $(MODULATOR_RUNS)/levels/spec/modulator_level/tt_level_*
+	tclsh doc/figures/plot.tcl level doc/figures/sndr_level_tt.txt doc/figures/sndr_level_tt.svg
+
+modulator-overload: build venv
+	signoff sim $(SIGNOFF_CFG) modulator_overload --corner tt --out $(MODULATOR_RUNS)/overload
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

@@ -83,9 +83,11 @@ def sndr(record, bin_index, fs=4e6, low=20.0, high=20e3):
     if not signal > 0.0 or not noise > 0.0:
         raise SpectrumError("the band holds no signal or no noise")
 
-    # largest spur: seven bins about the largest counted bin
+    # largest spur: the counted bins among the seven about the largest one,
+    # since a spur next to a guard span would otherwise take in the tone's
+    # own main lobe
     spur_bin = int(counted[np.argmax(power[counted])])
-    spur = float(power[max(0, spur_bin - GUARD):spur_bin + GUARD + 1].sum())
+    spur = float(power[counted[np.abs(counted - spur_bin) <= GUARD]].sum())
 
     return {
         "sndr_db":      10.0 * np.log10(signal / noise),

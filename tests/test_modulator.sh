@@ -10,8 +10,8 @@ mkdir -p "$modulator_tmp"
 # Spectrum script on bit streams
 # ------------------------------------------------------------------------------
 
-spectrum() {  # stream [bin [points]]
-    python3 model/spectrum.py --bits "$modulator_tmp/streams/$1" --bin "${2:-11}" --points "${3:-8192}"
+spectrum() {  # stream [bin [points [options...]]]
+    python3 model/spectrum.py --bits "$modulator_tmp/streams/$1" --bin "${2:-11}" --points "${3:-8192}" "${@:4}"
 }
 
 run_case modulator_streams_written pass -- python3 $modulator_cases/stream.py "$modulator_tmp/streams"
@@ -24,6 +24,46 @@ run_case spectrum_short_line fail --says "line 301: unparsed line" -- spectrum s
 run_case spectrum_not_a_bit fail --says "0.5 is not a bit of +1 or -1" -- spectrum not_a_bit.txt
 run_case spectrum_no_stream fail --says "cannot read" -- spectrum none.txt
 run_case spectrum_longer_than_stated fail --says "holds 8192 bits, not 4096" -- spectrum good.txt 11 4096
+
+# the largest spur lies next to the tone's guard span in the quiet stream, and
+# must not take in the tone's main lobe (it read -6.0 dBc when it did)
+spur_below() {  # stream bin points dbc
+    spectrum "$1" "$2" "$3" | awk -v limit="$4" '$1 == "spur_dbc" { found = 1; print; exit !($3 < limit) }
+                                                 END { if (!found) exit 2 }'
+}
+run_case spectrum_spur_off_the_tone pass -- spur_below good.txt 11 8192 -80
+
+# Dithered stream: bits of mean 0.5 sin and a white error of variance 0.875,
+# so the noise from 732 Hz to 20 kHz reads 10 log10(0.875 x 2 x 19268 / 4e6)
+# = -17.73 dBFS by hand, and the scatter of 317 counted bins keeps one record
+# within 0.6 dB of it
+noise_above() {  # low high
+    spectrum dithered.txt 86 65536 --above 732 | awk -v low="$1" -v high="$2" '
+        $1 == "noise_above_dbfs" { found = 1; print; exit !($3 > low && $3 < high) }
+        END { if (!found) exit 2 }'
+}
+run_case spectrum_noise_above_hand pass -- noise_above -18.33 -17.13
+run_case spectrum_noise_above_sigma pass --says "noise_above_sigma = 0.2952" -- spectrum good.txt 11 8192 --above 732
+run_case spectrum_above_outside_band fail --says "--above must lie inside the band" -- spectrum good.txt 11 8192 --above 10
+
+# Table: the tone's row peaks at its level, -6.02 dBFS, and the floor of
+# 8.82 uVrms over the band reads 10 log10((8.82e-6 / 0.9)^2 / 19980 x 2e6
+# x 4 x 2.0044 / 8192) = -110.265 dBFS a bin at 8192 points (2.0044 bins is
+# the noise bandwidth of the window)
+table_tone() {
+    spectrum good.txt 11 8192 --table "$modulator_tmp/table.txt" >/dev/null || return 2
+    awk '$1 > 5370 && $1 < 5372 { found = 1; print; exit !($4 > -6.03 && $4 < -6.01) } END { if (!found) exit 2 }' \
+        "$modulator_tmp/table.txt"
+}
+table_rising() {
+    awk '!/^#/ { if (rows && $1 <= last) bad = 1; last = $1; rows++ }
+         END { print rows " rows"; exit bad || !(rows > 100) }' \
+        "$modulator_tmp/table.txt"
+}
+run_case spectrum_table_tone pass -- table_tone
+run_case spectrum_table_floor pass --says "# floor_dbfs = -110.265" -- cat "$modulator_tmp/table.txt"
+run_case spectrum_table_rising pass -- table_rising
+run_case spectrum_table_unwritable fail --says "cannot write" -- spectrum good.txt 11 8192 --table /nonexistent/table.txt
 
 # ------------------------------------------------------------------------------
 # Bench with the behavioural first integrator against the Python loop
@@ -98,6 +138,38 @@ run_case modulator_compare_no_draws fail --says "holds no draws column" -- \
     bash -c "mkdir -p $modulator_tmp/two && cp $modulator_tmp/noise/modulator.log $modulator_tmp/two/ && \
              awk '{ print \$1, \$2 }' $modulator_tmp/noise/bits.txt >$modulator_tmp/two/bits.txt && \
              python3 benches/modulator/compare.py --run $modulator_tmp/two --points 8192 --bin 11 --c1 0.333441 --draws"
+
+# Level and overload forms: a quiet short run at -20 dBFS, whose tone reads
+# -20 dBFS and matches the model at that level within 3 dB (the model's
+# start phases scatter by 1.7 dB there) and not 6 dB either side, and the
+# overload form, whose loop recovers
+ideal_level_runs() {
+    rm -rf "$modulator_tmp/level" "$modulator_tmp/overload"
+    SIGNOFF_LEVEL=-20 ideal_run level short none >"$modulator_tmp/level.out" 2>&1 &
+    local level=$!
+    ideal_run overload overload none >"$modulator_tmp/overload.out" 2>&1
+    local overload=$?
+    wait $level || return 1
+    return $overload
+}
+signal_near() {  # output level
+    awk -v level="$2" '$1 == "signal_dbfs" { found = 1; print; exit !($3 > level - 0.05 && $3 < level + 0.05) }
+                       END { if (!found) exit 2 }' "$1"
+}
+run_case modulator_ideal_level_runs pass -- ideal_level_runs
+run_case modulator_ideal_level_signal pass -- signal_near "$modulator_tmp/level.out" -20
+run_case modulator_ideal_level_model pass --says "PASS compare" -- compare level 8192 11 --level -20 --tolerance 3
+run_case modulator_ideal_level_model_low fail --says "FAIL compare" -- compare level 8192 11 --level -26 --tolerance 3
+run_case modulator_ideal_level_model_high fail --says "FAIL compare" -- compare level 8192 11 --level -14 --tolerance 3
+run_case modulator_ideal_overload pass --says "recovery_clocks = " -- cat "$modulator_tmp/overload.out"
+run_case modulator_level_garbled fail --says "SIGNOFF_LEVEL must be a level" -- \
+    bash -c "SIGNOFF_LEVEL=-20dB SIGNOFF_HEADER=$modulator_tmp/header.spice SIGNOFF_NETLIST=$ROOT/$modulator_cases/ideal_integrator.spice \
+             SIGNOFF_DIR=$modulator_tmp/refused bash benches/modulator/run.sh short none"
+run_case modulator_overload_with_level fail --says "takes no SIGNOFF_LEVEL" -- \
+    bash -c "SIGNOFF_LEVEL=-20 SIGNOFF_HEADER=$modulator_tmp/header.spice SIGNOFF_NETLIST=$ROOT/$modulator_cases/ideal_integrator.spice \
+             SIGNOFF_DIR=$modulator_tmp/refused bash benches/modulator/run.sh overload none"
+run_case modulator_compare_corner_unknown fail --says "invalid choice" -- \
+    python3 benches/modulator/compare.py --run "$modulator_tmp/level" --points 8192 --bin 11 --corner nokit
 
 # ------------------------------------------------------------------------------
 # Arguments the bench refuses

@@ -11,9 +11,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "model"))
+from loop import AS_BUILT, PHASE_FREQUENCY  # noqa: E402
 from simulate import simulate_loop  # noqa: E402
 from spectrum import SpectrumError, read_stream, sndr  # noqa: E402
-from synthesis import SynthesisError  # noqa: E402
+from synthesis import SynthesisError, fit_lag  # noqa: E402
 
 FULL_SCALE = 0.9
 HOLD = 240
@@ -62,7 +63,11 @@ def main(argv):
     parser.add_argument("--run", required=True, help="run folder of benches/modulator/run.sh")
     parser.add_argument("--points", type=int, required=True)
     parser.add_argument("--bin", type=int, required=True)
-    parser.add_argument("--c1", type=float, required=True, help="first integrator's gain a clock")
+    first = parser.add_mutually_exclusive_group(required=True)
+    first.add_argument("--c1", type=float, help="first integrator's gain a clock, with no lag")
+    first.add_argument("--corner", choices=sorted(AS_BUILT),
+                       help="first integrator's gain and lag fitted to the extracted integrator at this corner")
+    parser.add_argument("--level", type=float, default=-6.0206, help="tone level in dBFS")
     parser.add_argument("--constants", default=os.path.join(os.path.dirname(os.path.abspath(__file__)),
                                                             "loop_constants.inc"))
     parser.add_argument("--shifts", type=int, default=16,
@@ -72,6 +77,8 @@ def main(argv):
     args = parser.parse_args(argv)
     if args.shifts < 1:
         parser.error(f"--shifts must be at least 1, found {args.shifts}")
+    if not args.level <= 6.0:
+        parser.error(f"--level must be at most 6 dBFS, found {args.level:g}")
 
     params = read_params(args.constants)
     needed = ["a1_loop", "a2_loop", "a3_loop", "c2_loop", "c3_loop", "g_loop", "swing_loop"] + \
@@ -94,12 +101,18 @@ def main(argv):
     # the model with the same constants and passives, over start phases
     a = [params["a1_loop"], params["a2_loop"], params["a3_loop"]]
     cc = [params[f"cc{k}_loop"] for k in range(1, TAPS)]
-    c = (args.c1, params["c2_loop"] * k_rc, params["c3_loop"] * k_rc)
+    if args.corner is None:
+        c1, lag = args.c1, 0.0
+    else:
+        fu_khz, phase, _ = AS_BUILT[args.corner]
+        c1, lag = fit_lag(fu_khz * 1e3, phase, PHASE_FREQUENCY, 4e6)
+    c = (c1, params["c2_loop"] * k_rc, params["c3_loop"] * k_rc)
+    amplitude = 10.0 ** (args.level / 20.0)
     clocks = np.arange(DISCARD + args.points)
     model = []
     for shift in np.arange(args.shifts) / args.shifts:
-        u = 0.5 * np.sin(2.0 * np.pi * args.bin * (clocks + 0.5 + shift) / args.points) + draws
-        bits, _ = simulate_loop(a, params["g_loop"] * k_rc, cc, TAPS, u, c,
+        u = amplitude * np.sin(2.0 * np.pi * args.bin * (clocks + 0.5 + shift) / args.points) + draws
+        bits, _ = simulate_loop(a, params["g_loop"] * k_rc, cc, TAPS, u, c, lag=lag,
                                 swing=params["swing_loop"], hold=HOLD)
         model.append(sndr(bits[DISCARD:], args.bin)["sndr_db"])
     mean = float(np.mean(model))

@@ -13,9 +13,11 @@ proc fail {message} {
     exit 1
 }
 
-# Window, margin on the bounds, clocks skipped at the start and the limit
+# Window, margin on the bounds, clocks skipped at the start and the limit.
+# The largest |x1| of a thousand clocks of normal operation varies by about a
+# quarter from one stretch to the next, so the margin is 1.5.
 set window  32
-set margin  1.1
+set margin  1.5
 set skipped 64
 set limit   100
 

@@ -45,3 +45,12 @@ write("truncated.txt", lines[:8000])
 write("garbled.txt", lines[:100] + ["1.0e-04 x 0.0"] + lines[101:])
 write("not_a_bit.txt", lines[:200] + [f"{200.25 * 250e-9:.10e} 5.0000000000e-01 0.0"] + lines[201:])
 write("short_line.txt", lines[:300] + [f"{300.25 * 250e-9:.10e}"] + lines[301:])
+
+# dithered.txt: 65536 clocks of sign(0.5 sin + d), d uniform in -1 to 1, with
+# the tone on bin 86. Each bit has mean 0.5 sin and an error of variance
+# 1 - 0.25 sin^2, white, 0.875 on average.
+rng = np.random.default_rng(86)
+points = 65536
+u = 0.5 * np.sin(2.0 * np.pi * 86 * np.arange(points) / points)
+dithered = np.where(u + rng.uniform(-1.0, 1.0, points) >= 0.0, 1.0, -1.0)
+write("dithered.txt", [f"{(n + 0.25) * 250e-9:.10e} {bit:+.10e} 0.0000000000e+00" for n, bit in enumerate(dithered)])

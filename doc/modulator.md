@@ -137,9 +137,13 @@ benches/modulator/run.sh assembles the deck benches/modulator/modulator.sp in
 the run folder with the corner header, the integrator's netlist, the loop
 constants and run.inc, runs ngspice with `.options klu` and one thread, and
 prints the figures. Its arguments are the form (short: 8192 points, tone on
-bin 11, 5.371 kHz; full: 65536 points, bin 86, 5.2490 kHz), the source (sized
-from the .noise run of the noise bench on the same netlist and corner, none,
-or a white density in nV/sqrt(Hz)), and an optional maximum step in ns.
+bin 11, 5.371 kHz; full: 65536 points, bin 86, 5.2490 kHz; overload: 4096
+points with the short form's tone, section 12), the source (sized from the
+.noise run of the noise bench on the same netlist and corner, shaped to the
+.noise curve as in section 10, none, or a white density in nV/sqrt(Hz)), and
+an optional maximum step in ns. SIGNOFF_LEVEL, which `signoff sim --at
+level=...` sets, gives the tone's level in dBFS (0 dBFS is 0.9 V differential
+peak), -6.02 dBFS unless set.
 
 The elements of the loop are listed below.
 
@@ -186,13 +190,15 @@ The figures printed are listed below.
 | Figure | Meaning |
 |---|---|
 | sndr_db, signal_dbfs, noise_dbfs | in-band SNDR and the powers against a full-scale sine (section 5) |
-| spur_dbc, spur_khz | largest counted bin and its seven bins, against the tone |
+| spur_dbc, spur_khz | largest counted bin with the counted bins among its seven, against the tone |
 | x1_peak, x2_peak, x3_peak | largest state over the kept record, full scales |
 | current_ua, vdd_share_ua, vrefp_share_ua | mean current from vdd and vrefp over the kept record, the 200 nA reference included, and the two shares |
 | power_uw | vdd times the vdd share plus 0.9 V times the vrefp share (from 1978c15) |
 | enob, fom_fj | (sndr_db - 1.76) / 6.02 and the Walden figure power_uw / (2^enob x 40 kHz), of the first integrator only (from 1978c15) |
 | fbb_n_min_v, fbb_n_max_v, fbb_p_min_v, fbb_p_max_v, well_flag | forward bias of the OTA's p-wells (vbn) and n-wells (vdd - vbp) over the kept record, and 1 where one leaves 0.05 V to 0.35 V (from 1978c15) |
 | r_unit_kohm, c_tile_ff, k_rc | the kit's tap unit and MiM tile, and the RC scale of x2, x3 and g |
+| noise_above_dbfs, noise_above_sigma | noise from 732 Hz to 20 kHz, and the relative scatter of that sum for white noise (section 10) |
+| level_dbfs | the tone's level |
 | source_sigma_uv | sigma of the source, 0 for none |
 | iterations_per_clock, points_per_clock, run_s | cost of the transient and the run's wall time |
 
@@ -200,8 +206,13 @@ The configuration holds the bench four times, none with a row yet:
 modulator_noise (short form, sized source), modulator_quiet (no source),
 modulator_density and modulator_density_fine (the density of the extracted
 integrator at tt, 152.728 nV/sqrt(Hz), for the schematic, whose .noise the
-noise bench cannot run, with ngspice's own step and with 6.25 ns). They run
-under `signoff sim` and `make modulator`.
+noise bench cannot run, with ngspice's own step and with 6.25 ns), and three
+more times as modulator_full, modulator_level and modulator_overload
+(sections 10 to 12). They run under `signoff sim`, `make modulator`,
+`make modulator-full`, `make modulator-levels` and `make modulator-overload`.
+Besides bits.txt the deck writes states.txt (the bit, x1 and the input in full
+scales at each record instant), and run.sh writes spectrum.txt, the spectrum
+in log-spaced rows for the pictures.
 
 ## 5. Spectrum script
 
