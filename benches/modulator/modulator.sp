@@ -5,8 +5,8 @@
 * run.sh puts the corner header, the netlist, loop_constants.inc and run.inc
 * (the source vnoise on net noise, the lengths hold, discard and points in
 * clocks, the tone's bin of the record and its amplitude tone_v, the source
-* vgain that scales it, and max_step, zero for ngspice's own step control) in
-* front of this deck, in place of its title line. Every
+* vover of the overload form, and max_step, zero for ngspice's own step
+* control) in front of this deck, in place of its title line. Every
 * element below except the integrator is an ideal element of the bench.
 
 .param clock     = 250n
@@ -75,8 +75,10 @@ arun   [run_a] [run] adc_run
 * Input tone and noise, from the release
 * ------------------------------------------------------------------------------
 vtone tone 0 sin(0 {tone_v} {tone_hz} {release} 0 0)
-bin_p inp  0 v = v(vcm) + v(run_a) * (v(tone) * v(gain) + v(noise)) / 2
-bin_n inn  0 v = v(vcm) - v(run_a) * (v(tone) * v(gain) + v(noise)) / 2
+* In the overload form vover steps the input from the tone to a DC level of
+* 0 dBFS and back; it is zero in the other forms.
+bin_p inp  0 v = v(vcm) + v(run_a) * (v(tone) * (1 - v(over)) + fullscale * v(over) + v(noise)) / 2
+bin_n inn  0 v = v(vcm) - v(run_a) * (v(tone) * (1 - v(over)) + fullscale * v(over) + v(noise)) / 2
 
 * ------------------------------------------------------------------------------
 * Device under test and load
@@ -187,7 +189,7 @@ alter vkrc dc = $&k_rc
 * Transient from the unpowered start, kept from a quarter clock after the
 * first kept edge, once the registers have settled, and a quarter clock from
 * the noise steps at mid-clock
-save x1 x2 x3 q1 noise tone gain i(vdd) i(vrefp) $vbn_probe $vbp_probe
+save x1 x2 x3 q1 noise tone over i(vdd) i(vrefp) $vbn_probe $vbp_probe
 setplot const
 let first = (hold + discard) * clock + clock / 4
 let last = first + (points - 1) * clock
@@ -219,11 +221,11 @@ print x1_peak x2_peak x3_peak
 
 * bits and noise draws at the record instants, and the first state with the
 * input in full scales
-linearize q1 noise x1 tone gain
+linearize q1 noise x1 tone over
 let bit = 2 * v(q1) - 1
 let drawn = v(noise)
 let state = v(x1)
-let input = v(tone) * v(gain) / fullscale
+let input = v(tone) * (1 - v(over)) / fullscale + v(over)
 set wr_singlescale
 wrdata bits.txt bit drawn
 wrdata states.txt bit state input

@@ -15,8 +15,9 @@ source_form=${2:-}
 max_step=${3:-0}
 hold=240
 discard=256
-# the overload form keeps the short form's tone and steps it to 0 dBFS for
-# 2000 clocks from clock 1024 of its record, after more than a tone period
+# the overload form keeps the short form's tone and replaces it by a DC level
+# of 0 dBFS for 2000 clocks from clock 1024 of its record, after more than a
+# tone period
 overload_from=0
 overload_clocks=0
 case $form in
@@ -102,14 +103,14 @@ esac
         echo "vnoise noise 0 dc 0 trrandom(2 {clock} {clock / 2} {noise_sigma} 0)"
     fi
     if [ "$overload_clocks" -gt 0 ]; then
-        # amplitude doubled at mid-clock, the tone's own level otherwise
+        # steps at mid-clock
         awk -v start=$(( hold + discard + overload_from )) -v clocks=$overload_clocks 'BEGIN {
             clock = 250e-9; edge = 1e-9
             from = (start + 0.5) * clock; to = from + clocks * clock
-            printf "vgain gain 0 pwl(0 1 %.12e 1 %.12e 2 %.12e 2 %.12e 1)\n", from, from + edge, to, to + edge
+            printf "vover over 0 pwl(0 0 %.12e 0 %.12e 1 %.12e 1 %.12e 0)\n", from, from + edge, to, to + edge
         }'
     else
-        echo "vgain gain 0 dc 1"
+        echo "vover over 0 dc 0"
     fi
 } >>"$dir/run.inc"
 grep -E '^\.param noise_sigma = ' "$dir/run.inc" | awk '{ printf "source_sigma_uv = %.6g\n", $4 * 1e6 }'
