@@ -83,7 +83,7 @@ OTA_PARTS    := $(foreach entry,$(OTA_INSTANCES),$(TILE_BUILD)/$(word 1,$(subst 
                 $(TILE_BUILD)/res_sense.spice
 INTEGRATOR_PARTS := $(addprefix $(TILE_BUILD)/,$(addsuffix .spice,mim_cap1 res_dac dac_n dac_p))
 
-.PHONY: all build venv leaves tilers blocks views signoff test study passives arrays ota noise model modulator \
+.PHONY: all build venv leaves tilers blocks views datasheet picture signoff test study passives arrays ota noise model modulator \
         modulator-full modulator-levels modulator-overload FORCE \
         $(LEAVES) \
         $(INSTANCE_NAMES)
@@ -178,6 +178,17 @@ $(VIEW_BUILD)/integrator.lef: views/lef.tcl $(BLOCK_BUILD)/integrator.mag
 	@mkdir -p $(VIEW_BUILD)
 	LEAF_DIR=$(LEAF_BUILD) TILE_DIR=$(TILE_BUILD) BLOCK_DIR=$(BLOCK_BUILD) LEF=$@ $(MAGIC) views/lef.tcl </dev/null \
 	    >$(VIEW_BUILD)/lef.log 2>&1 || { cat $(VIEW_BUILD)/lef.log; exit 1; }
+
+# layout picture of the datasheet from the GDS that the sign-off run writes
+picture:
+	klayout -b -r views/picture.rb -rd gds=$(BUILD)/extracted/integrator.gds \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/figures/integrator_layout.png
+
+# datasheet table from the last sign-off run (make signoff)
+datasheet:
+	tclsh views/spec_table.tcl build/signoff/integrator/spec/values.csv doc/datasheet.md \
+	    "signoff run signoff/integrator.toml at commit $(COMMIT), extracted netlists" \
+	    signoff/integrator.limits.toml signoff/integrator.toml
 
 # OTA layout: the tiler instances of the schematic, placed and routed
 $(BLOCK_BUILD)/ota.mag: blocks/ota/ota.tcl blocks/lib/route.tcl blocks/ota/ota.spice $(OTA_PARTS) $(LEAF_LIB) \

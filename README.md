@@ -29,6 +29,11 @@ needed.
 | `make ota` | OTA benches on the schematic at five corners, feedforward sweep, quarter-W copy and transistor count (doc/ota.md) |
 | `make noise` | integrator noise at five corners and the static noise case with trrandom and with trnoise at tt (doc/benches.md sections 3 to 5) |
 | `make modulator` | modulator bench on the schematic at tt with no source, with the extracted integrator's noise density, and with a 6.25 ns maximum step (doc/modulator.md) |
+| `make modulator-full` | full form of the modulator bench twice at tt and once at ss_rchigh, against the short form, and the spectrum picture (about 2.5 hours on four cores; doc/modulator.md section 10) |
+| `make modulator-levels` | short form at twelve levels at tt beside the Python loop, and the level picture (doc/modulator.md section 11) |
+| `make modulator-overload` | overload and recovery case at tt (doc/modulator.md section 12) |
+| `make views` | LEF abstract of the integrator into build/views (copy it to views/ after a layout change) |
+| `make datasheet` | specification table of doc/datasheet.md from the last sign-off run |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that the
 open items of signoff/pending remain, and nothing else fails. CI runs
@@ -47,6 +52,7 @@ The folders are listed below.
 | benches/ | ngspice decks and their run scripts |
 | checks/ | own checks that the sign-off command does not make |
 | signoff/ | sign-off configuration, locked limits and the open items |
-| doc/ | datasheets, device study and design review |
+| doc/ | datasheets, device study and design review; doc/figures holds the pictures, their tables and plot.tcl |
+| views/ | hand-over views: LEF abstract, Verilog-A model, xschem symbol and testbench, and their generators |
 | model/ | loop synthesis in Python (numpy, scipy) |
 | tests/ | test cases, fixtures and the test runner |

@@ -366,7 +366,96 @@ sign-off checks and tests, which took 40 minutes in CI at commit 5882ca6
 the limit of 60. The bench is therefore not entered as the bench modulator,
 and the rows stay pending.
 
-## 10. Open items
+## 10. Full form
+
+FULL_FORM_PLACEHOLDER
+
+## 11. SNDR against input level
+
+The short form was run on the extracted integrator at tt at twelve levels of
+the tone from -80 dBFS to 0 dBFS, with the source sized from the .noise run,
+by `signoff sim signoff/integrator.toml modulator_level --corner tt --at
+level=-80,-70,-60,-50,-40,-30,-20,-10,-6.02,-3,-1,0 -j 4` at commit 19ea825
+(`make modulator-levels` does the same), four runs side by side on eight
+cores beside other runs, 741 s to 1115 s each. Beside each run the Python loop
+was fed with the run's own noise draws at the same level, with the first
+integrator's gain and lag fitted to the extracted integrator at tt
+(benches/modulator/compare.py --corner tt --draws, mean over 16 start
+phases). benches/modulator/levels.tcl (commit 9a94981) reads the runs and
+writes doc/figures/sndr_level_tt.txt, from which doc/figures/plot.tcl draws
+doc/figures/sndr_level_tt.svg.
+
+| Level | SNDR, bench | SNDR, model | x1 peak | x2 peak | x3 peak |
+|---|---|---|---|---|---|
+| -80 dBFS | 8.66 dB | 8.53 dB | 0.126 | 0.170 | 0.059 |
+| -70 dBFS | 18.26 dB | 18.13 dB | 0.129 | 0.181 | 0.060 |
+| -60 dBFS | 29.86 dB | 29.24 dB | 0.147 | 0.172 | 0.059 |
+| -50 dBFS | 40.01 dB | 39.47 dB | 0.145 | 0.178 | 0.057 |
+| -40 dBFS | 48.93 dB | 49.21 dB | 0.161 | 0.168 | 0.055 |
+| -30 dBFS | 59.62 dB | 59.68 dB | 0.171 | 0.192 | 0.052 |
+| -20 dBFS | 69.29 dB | 69.81 dB | 0.192 | 0.170 | 0.067 |
+| -10 dBFS | 79.50 dB | 79.97 dB | 0.209 | 0.213 | 0.177 |
+| -6.02 dBFS | 84.21 dB | 83.90 dB | 0.195 | 0.206 | 0.251 |
+| -3 dBFS | 86.51 dB | 87.20 dB | 0.201 | 0.229 | 0.363 |
+| -1 dBFS | 68.74 dB | 66.52 dB | 0.455 | 0.500 | 0.500 |
+| 0 dBFS | 44.75 dB | 43.78 dB | 0.605 | 0.500 | 0.500 |
+
+The peak SNDR is 86.51 dB at -3 dBFS. A line of unit slope through the runs
+at -20 dBFS and below reaches 0 dB at -89.23 dBFS, which is the dynamic range
+of 89.2 dB. The loop overloads between -3 dBFS and -1 dBFS: at -1 dBFS the
+SNDR lies 17.8 dB below the peak, x2 and x3 sit on their clamp of 0.5 and x1
+more than doubles. The overload level, the lowest level above the peak with
+the SNDR more than 6 dB below it, is therefore -1 dBFS in this sweep. The
+bench and the model agree within 0.7 dB from -80 dBFS to -3 dBFS, inside the
+model's own scatter over start phases (0.2 dB to 0.9 dB). At -1 dBFS they
+differ by 2.2 dB where the model scatters by 2.5 dB, and at 0 dBFS by 1.0 dB.
+The -6.02 dBFS run reads 84.21 dB, 0.72 dB below the 84.93 dB of Table 8.1,
+because its amplitude, 0.9 V x 10^(-6.02/20) = 0.45003 V, and so its
+quantisation noise differ from the 0.45 V of the sized run.
+
+## 12. Overload and recovery
+
+The overload form holds the short form's tone at -6.02 dBFS, replaces it by a
+DC input of 0 dBFS (0.9 V differential) for 2,000 clocks from clock 1,024 of
+a record of 4,096 clocks, and then returns to the tone. The steps fall at
+mid-clock. benches/modulator/recovery.tcl reads states.txt and takes two
+bounds from clocks 64 to 1,023, before the overload: 1.5 times the largest
+|x1| (the largest |x1| of a thousand clocks of normal operation varies by
+about a quarter from one stretch to the next, 0.141 against 0.179 in the quiet
+run with the behavioural integrator), and 1.5 times the largest difference
+between the bit density and the input over a window of 32 clocks. The loop
+has recovered at the first clock after the overload from which both stay
+inside their bounds to the end of the record, and the case fails beyond 100
+clocks. The density figure cannot read less than 31 clocks, the length of its
+window.
+
+`signoff sim signoff/integrator.toml modulator_overload --corner tt` at
+commit 9fac2ce (`make modulator-overload`), on the extracted integrator with
+the sized source, gave the figures below in 337 s.
+
+| Figure | Value |
+|---|---|
+| largest x1 before the overload | 0.179 of full scale |
+| largest x1 during the overload | 1.293 of full scale |
+| x2 and x3 during the overload | on their clamp of 0.5 |
+| x1 back inside its bound | 13 clocks after the overload |
+| bit density back inside its bound | 38 clocks after the overload |
+| recovery | 38 clocks, against the limit of 100 |
+| forward bias of the p-wells (vbn) | 0.224 V to 0.326 V, inside 0.05 V to 0.35 V |
+| current | 41.56 uA |
+
+The loop recovers. During the overload the first integrator's output reaches
+1.29 full scales (1.16 V differential), where its OTA limits, and the
+common-mode loop lifts vbn by 0.09 V, which stays inside the well window. The
+same case with the behavioural integrator runs in make test
+(modulator_ideal_overload, 41 clocks without a source and 31 clocks with
+200 nV/sqrt(Hz) at commit 9fac2ce), and the recovery script's cases are in
+tests/test_modulator_figures.sh. A first run at commit 19ea825 doubled the
+tone in place of the DC level, and it ended the overload near a zero
+crossing of the tone, where x1 was already back to normal, so it said little
+about recovery. It was replaced by the DC level.
+
+## 13. Open items
 
 The rows integrator:spec:sndr and integrator:spec:current, the stretch rows
 sndr_stretch and fom and the halved-cap1 fault stay in signoff/pending with
