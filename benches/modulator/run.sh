@@ -96,9 +96,13 @@ esac
     if [ "$source_form" = none ]; then
         echo "vnoise noise 0 dc 0"
     elif [ "$source_form" = shaped ]; then
-        # trnoise samples fall on the clock edges, away from the comparator's
-        # sampling point 1 ns before them, and are linear in between
-        echo "vnoise noise 0 dc 0 trnoise({noise_sigma} {clock} {noise_exponent} {noise_flicker})"
+        # trnoise puts its samples on multiples of the clock from zero, on the
+        # register edges, where one full-form run at tt stopped with a timestep
+        # too small. A matched lossless line delays the source by half a clock,
+        # so its corners fall at mid-clock like the trrandom steps.
+        echo "vnoise noise_grid 0 dc 0 trnoise({noise_sigma} {clock} {noise_exponent} {noise_flicker})"
+        echo "tnoise noise_grid 0 noise 0 z0=1k td={clock / 2}"
+        echo "rnoise noise 0 1k"
     else
         echo "vnoise noise 0 dc 0 trrandom(2 {clock} {clock / 2} {noise_sigma} 0)"
     fi
