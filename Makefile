@@ -168,11 +168,16 @@ $(BLOCK_BUILD)/integrator.spice: blocks/integrator/integrator.spice $(BLOCK_BUIL
 
 # ------------------------------------------------------------------------------
 # Hand-over views: the LEF abstract, which signoff holds to views/integrator.lef
-# (copy it there after a change of the layout)
+# (copy it there after a change of the layout), and the compiled Verilog-A model
 # ------------------------------------------------------------------------------
 VIEW_BUILD := $(BUILD)/views
 
-views: $(VIEW_BUILD)/integrator.lef
+views: $(VIEW_BUILD)/integrator.lef $(VIEW_BUILD)/integrator.osdi
+
+# Verilog-A model, which every simulation of the sign-off loads
+$(VIEW_BUILD)/integrator.osdi: views/integrator.va
+	@mkdir -p $(VIEW_BUILD)
+	openvaf views/integrator.va -o $@ >$(VIEW_BUILD)/openvaf.log 2>&1 || { cat $(VIEW_BUILD)/openvaf.log; exit 1; }
 
 $(VIEW_BUILD)/integrator.lef: views/lef.tcl $(BLOCK_BUILD)/integrator.mag
 	@mkdir -p $(VIEW_BUILD)

@@ -1,0 +1,168 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------------
+# run.sh : Verilog-A model against the extracted OTA and integrator
+# ------------------------------------------------------------------------------
+# The model is loaded from [spice] osdi of the configuration, or from the file
+# that VIEW_OSDI names. Each view runs in the project's own ota_ac deck and in
+# the circuit of the integ deck, and compare.tcl judges the differences.
+set -u
+
+here=$(cd "$(dirname "$0")" && pwd)
+root=$(cd "$here/../.." && pwd)
+# shellcheck source=benches/lib/common.sh
+source "$root/benches/lib/common.sh"
+
+corners=$root/views/integrator_corners.txt
+
+for variable in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER; do
+    [ -n "${!variable:-}" ] || fail "$variable is not set"
+done
+[ -f "$SIGNOFF_HEADER" ] || fail "no header $SIGNOFF_HEADER"
+[ -f "$SIGNOFF_NETLIST" ] || fail "no netlist $SIGNOFF_NETLIST"
+[ -f "$corners" ] || fail "no corner table $corners"
+need_tools ngspice tclsh
+dir=$SIGNOFF_DIR
+mkdir -p "$dir" || fail "cannot make $dir"
+
+# ------------------------------------------------------------------------------
+# Compiled model
+# ------------------------------------------------------------------------------
+# ngspice reads the .spiceinit of its working folder in place of signoff's, so
+# a model named by VIEW_OSDI replaces the one of the configuration.
+rm -f "$dir/.spiceinit"
+if [ -n "${VIEW_OSDI:-}" ]; then
+    [ -s "$VIEW_OSDI" ] || fail "no compiled model $VIEW_OSDI"
+    {
+        printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset num_threads=1\n'
+        printf "osdi '%s'\n" "$VIEW_OSDI"
+    } >"$dir/.spiceinit"
+    osdi=$VIEW_OSDI
+else
+    init=${SPICE_USERINIT_DIR:-}/.spiceinit
+    [ -f "$init" ] || fail "no start-up file of signoff ($init)"
+    osdi=$(sed -n "s/^osdi '\(.*integrator\.osdi\)'$/\1/p" "$init" | head -n 1)
+    [ -n "$osdi" ] || fail "[spice] osdi of the configuration names no integrator.osdi"
+    [ -s "$osdi" ] || fail "no compiled model $osdi (make views)"
+    [ "$osdi" -nt "$root/views/integrator.va" ] \
+        || fail "$osdi is older than views/integrator.va (make views)"
+fi
+echo "model $osdi"
+
+# ------------------------------------------------------------------------------
+# Kit passives at the corner
+# ------------------------------------------------------------------------------
+# A tap unit and a MiM tile as in benches/modulator/modulator.sp; the model's
+# R1, taps and cap1 take their ratio to the design values.
+cat >"$dir/kit.sp" <<EOF
+* kit passives at $SIGNOFF_CORNER
+.include $SIGNOFF_HEADER
+vunit unit_a 0 dc 0.45
+xunit unit_a 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=93.41
+vtile tile_a 0 dc 0.45 ac 1
+xtile tile_a 0 sky130_fd_pr__cap_mim_m3_1 w=15.805 l=15.805
+.control
+set num_threads=1
+op
+let r_unit_kohm = -0.45 / i(vunit) / 1e3
+ac lin 1 1meg 1meg
+let c_tile_ff = abs(imag(i(vtile))) / (2 * pi * 1e6) * 1e15
+let r_unit_kohm = op1.r_unit_kohm
+print r_unit_kohm c_tile_ff
+.endc
+.end
+EOF
+run_ngspice "$dir" kit.sp kit.log
+r_unit=$(sed -n 's/^r_unit_kohm = \(.*\)$/\1/p' "$dir/kit.log")
+c_tile=$(sed -n 's/^c_tile_ff = \(.*\)$/\1/p' "$dir/kit.log")
+[ -n "$r_unit" ] && [ -n "$c_tile" ] || fail "no tap unit or MiM tile in $dir/kit.log"
+
+# ------------------------------------------------------------------------------
+# Model cards
+# ------------------------------------------------------------------------------
+row=$(awk -v corner="$SIGNOFF_CORNER" '$1 == corner { print; found++; if (NF != 6) bad = 1 }
+                                        END { exit (found > 1 || bad) }' "$corners") \
+    || fail "$corners holds no single row of six fields for $SIGNOFF_CORNER"
+if [ -n "$row" ]; then
+    echo "model parameters of $SIGNOFF_CORNER from $(basename "$corners")"
+    ota_card=$(echo "$row" | awk '{ printf "gain_db=%s gbw_hz=%s pole1_hz=%s pole2_hz=%s idd_ua=%s", $2, $3, $4, $5, $6 }')
+else
+    echo "model parameters of $SIGNOFF_CORNER: the defaults"
+    ota_card=""
+fi
+read -r r_scale c_scale < <(awk -v r="$r_unit" -v c="$c_tile" 'BEGIN { printf "%.6f %.6f\n", r / 294.6, c / (15.27e3 / 30) }')
+echo "kit_r_scale = $r_scale"
+echo "kit_c_scale = $c_scale"
+passive_card=$(awk -v r="$r_scale" -v c="$c_scale" \
+    'BEGIN { printf "r1_ohm=%.6e rtap_ohm=%.6e cap1_f=%.6e", 49.10e3 * r, 294.6e3 * r, 15.27e-12 * c }')
+{
+    echo ".model view_ota integrator_ota $ota_card"
+    echo ".model view_integ integrator $ota_card $passive_card"
+} >"$dir/models.inc"
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+# The instance xdut of a deck becomes the model instance nview.
+swap_dut() {  # deck cell model
+    awk -v cell="$2" -v model="$3" '
+        function flush() {
+            if (held == "") return
+            if (held !~ (" " cell "$")) bad = 1
+            sub(" " cell "$", " " model, held)
+            print held
+            held = ""
+            swapped++
+        }
+        /^xdut[ \t]/ { held = "nview" substr($0, 5); next }
+        held != "" && /^\+/ { held = held "\n" $0; next }
+        { flush(); print }
+        END { flush(); exit bad || swapped != 1 }' "$1"
+}
+
+# header and the netlist or the model cards in place of the title line
+assemble() {  # deck include
+    echo "* $(basename "$1") at $SIGNOFF_CORNER, written by benches/view/run.sh"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $2"
+    tail -n +2 "$1"
+}
+
+ota_deck=$root/benches/ota_ac/ota_ac.sp
+integ_deck=$root/benches/integ/integ.sp
+[ -f "$ota_deck" ] && [ -f "$integ_deck" ] || fail "no deck $ota_deck or $integ_deck"
+
+# integ without its control section, which runs distortion and rejection as well
+sed '/^\.control/,$d' "$integ_deck" >"$dir/integ_circuit.sp"
+cat >>"$dir/integ_circuit.sp" <<'EOF'
+.control
+set num_threads=1
+op
+ac dec 50 10 100meg
+let h = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let gain = db(h)
+let phase = 180 / pi * cph(h)
+meas ac unity when gain=0 fall=1
+meas ac phase_2mhz find phase at=2meg
+let fu_khz = unity / 1e3
+let phase_2mhz_deg = phase_2mhz - 360 * floor((phase_2mhz + 180) / 360)
+print fu_khz phase_2mhz_deg
+.endc
+.end
+EOF
+
+assemble "$ota_deck" "$SIGNOFF_NETLIST" >"$dir/ota_transistor.sp"
+swap_dut "$ota_deck" ota view_ota >"$dir/ota_swapped.sp" || fail "no instance xdut of ota in $ota_deck"
+assemble "$dir/ota_swapped.sp" models.inc >"$dir/ota_model.sp"
+assemble "$dir/integ_circuit.sp" "$SIGNOFF_NETLIST" >"$dir/integ_transistor.sp"
+swap_dut "$dir/integ_circuit.sp" integrator view_integ >"$dir/integ_swapped.sp" \
+    || fail "no instance xdut of integrator in $integ_deck"
+assemble "$dir/integ_swapped.sp" models.inc >"$dir/integ_model.sp"
+
+# ------------------------------------------------------------------------------
+# Runs and comparison
+# ------------------------------------------------------------------------------
+for deck in ota_transistor ota_model integ_transistor integ_model; do
+    run_ngspice "$dir" "$deck.sp" "$deck.log"
+done
+tclsh "$here/compare.tcl" "$dir/ota_transistor.log" "$dir/ota_model.log" \
+    "$dir/integ_transistor.log" "$dir/integ_model.log"
