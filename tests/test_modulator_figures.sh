@@ -202,3 +202,12 @@ run_case forms_past_below fail --says "beyond 2.853 dB" -- forms short full_past
 run_case forms_garbled fail --says "noise_above_dbfs is not a number" -- forms short full_garbled
 run_case forms_short_shaped fail --says "holds a shaped source" -- forms shaped_as_short full
 run_case forms_no_folder fail --says "cannot read" -- forms short nowhere
+
+# ------------------------------------------------------------------------------
+# Density check of the trnoise source, refused inputs
+# ------------------------------------------------------------------------------
+
+mkdir -p "$figures_tmp/source_check"
+printf '0 1 0\n2.5e-7 2 0\n' >"$figures_tmp/source_check/record0.txt"
+run_case source_check_no_records fail --says "error:" -- python3 benches/modulator/source_check.py "$figures_tmp/none"
+run_case source_check_garbled fail --says "is short or garbled" -- python3 benches/modulator/source_check.py "$figures_tmp/source_check"
