@@ -84,7 +84,7 @@ OTA_PARTS    := $(foreach entry,$(OTA_INSTANCES),$(TILE_BUILD)/$(word 1,$(subst 
 INTEGRATOR_PARTS := $(addprefix $(TILE_BUILD)/,$(addsuffix .spice,mim_cap1 res_dac dac_n dac_p))
 
 .PHONY: all build venv leaves tilers blocks views datasheet picture signoff test study passives arrays ota noise model modulator \
-        modulator-full modulator-levels modulator-overload FORCE \
+        modulator-full modulator-levels modulator-overload crossings FORCE \
         $(LEAVES) \
         $(INSTANCE_NAMES)
 
@@ -309,6 +309,36 @@ modulator-levels: build venv
 
 modulator-overload: build venv
 	signoff sim $(SIGNOFF_CFG) modulator_overload --corner tt --out $(MODULATOR_RUNS)/overload
+
+# ------------------------------------------------------------------------------
+# Crossings of temperature and supply on the extracted netlists, outside CI
+# ------------------------------------------------------------------------------
+# Each entry is name:corner:temperature:supply, and tt_27c_1v2 is the
+# reference. The cold crossings take the high passives and the hot ones the
+# low, because res_xhigh_po keeps its value over temperature in ngspice 45.
+# signoff sim exits 1 when a row misses, which is a result here, so only the
+# reader decides whether the target fails.
+CROSSING_RUNS    := $(BUILD)/runs/crossings
+CROSSING_BENCHES := ota_ac ota_op integ cm_loop startup
+CROSSINGS        := tt_27c_1v2:tt:27:1.2 \
+                    ss_m40c_1v14:ss_rchigh:-40:1.14 ss_m40c_1v26:ss_rchigh:-40:1.26 \
+                    ff_85c_1v14:ff_rclow:85:1.14 ff_85c_1v26:ff_rclow:85:1.26 \
+                    tt_m40c_1v2:tt:-40:1.2 tt_85c_1v2:tt:85:1.2 \
+                    ss_m40c_1v2:ss_rchigh:-40:1.2 ff_85c_1v2:ff_rclow:85:1.2 \
+                    ss_rclow_m40c_1v2:ss_rclow:-40:1.2 ff_rchigh_85c_1v2:ff_rchigh:85:1.2
+
+crossings: build
+	rm -rf $(CROSSING_RUNS)
+	mkdir -p $(CROSSING_RUNS)
+	for entry in $(CROSSINGS); do \
+	    IFS=: read -r name corner temp vdd <<<"$$entry"; \
+	    signoff sim $(SIGNOFF_CFG) $(CROSSING_BENCHES) --corner $$corner --at temp=$$temp --at vdd=$$vdd \
+	        --samples 0 -j 2 --out $(CROSSING_RUNS)/$$name >$(CROSSING_RUNS)/$$name.txt 2>&1 \
+	        || echo "$$name: signoff sim exit $$?, see $(CROSSING_RUNS)/$$name.txt"; \
+	done
+	tclsh checks/crossings.tcl $(CROSSING_RUNS) $(foreach entry,$(CROSSINGS),$(firstword $(subst :, ,$(entry)))) \
+	    >$(CROSSING_RUNS)/tables.md
+	grep -A 1000 '^Misses' $(CROSSING_RUNS)/tables.md
 
 # ------------------------------------------------------------------------------
 # Sign-off and tests

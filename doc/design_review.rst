@@ -109,13 +109,19 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - Replica current ratio moves with temperature
      - bias bench printing the OTA-to-reference current ratio at the five
        corners and the crossings
-     - five corners on the schematic: 144 to 157 times the reference
-       (ota_op, doc/ota.md section 3); crossings not yet run
+     - run: 144 to 157 times the reference at the five corners on the
+       schematic (ota_op, doc/ota.md section 3), and 11.2 to 5,515 times at
+       the crossings on the extracted OTA against 151.5 at 27 C
+       (doc/crossings.md section 5); the ratio does not hold, as the finding
+       expects, and the misses stand in signoff/pending
    * - R11
      - Forward-only body bias cannot hold the temperature crossings
      - crossing report with ota_ac and a 256-clock modulator run at the
        three crossings
-     - not yet built
+     - open: the crossing report (doc/crossings.md, `make crossings`) gives
+       ota_ac, ota_op, integ, cm_loop and startup at ten crossings with the
+       current, the wells and the output common mode; the 256-clock
+       modulator run is not made
    * - R12
      - Hand-over view comparison barely sees the OTA
      - view bench on a copy with the model's unity-gain frequency halved
