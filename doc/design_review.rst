@@ -65,8 +65,9 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
      - white source sized to the .noise integral over 20 Hz to 20 kHz:
        the static case reads +0.070 dB against .noise at tt
        (noise_static, ``signoff run signoff/integrator.toml`` at 871a8e9,
-       doc/benches.md section 4); the shaped source and the full form are
-       not yet built
+       doc/benches.md section 4); the full form with the shaped source
+       reads 83.07 dB at tt against 84.21 dB for the short form, 1.14 dB
+       apart, a listed miss of the 1 dB (doc/modulator.md section 10)
    * - R6
      - OTA noise allowance costs more area than the limit
      - noise bench on the extracted integrator at every corner, 20 Hz to
@@ -183,7 +184,10 @@ signoff/pending until that test has run in full.
        gated static case and short form use trrandom, stated as a deviation
        in doc/benches.md section 5; the test noise_static_repeat runs the
        static deck twice under one seed and finds the record unchanged; the
-       full form with trnoise is open
+       full form with trnoise ran at tt and ss_rchigh, and one run at tt
+       stopped where the noise grid met a register edge (kept as a listed
+       case); the source now lies half a clock off the grid through a delay
+       line, whose runs are open (doc/modulator.md section 10)
    * - R17
      - Unequal second-order distortion of the two R1 sides
      - terminal order of the p and n units in the extracted DAC array
@@ -285,9 +289,12 @@ signoff/pending until its test has run in full.
      - Short-form scatter and window
      - spectrum script's tests on synthetic records and the full-form
        comparison above 732 Hz
-     - open: the estimator's and the spectrum script's cases run in
-       ``make test`` (doc/loop.md section 7, doc/modulator.md section 5);
-       the full-form comparison is not yet run
+     - closed: the estimator's and the spectrum script's cases run in
+       ``make test`` (doc/loop.md section 7, doc/modulator.md section 5),
+       and the full form agrees with the short form above 732 Hz at tt and
+       ss_rchigh within 2.86 dB, with measured offsets of 0.56 dB and
+       1.70 dB against 1.47 dB and 1.42 dB expected from the flicker noise
+       (benches/modulator/forms.tcl, doc/modulator.md section 10)
 
 5. Findings of the review of the rival bias
 ===========================================

@@ -368,7 +368,96 @@ and the rows stay pending.
 
 ## 10. Full form
 
-FULL_FORM_PLACEHOLDER
+The full form keeps 65,536 points with the tone on bin 86 (5.2490234375 kHz)
+at -6.02 dBFS, and its input noise comes from a trnoise source shaped to the
+.noise curve of the extracted integrator at the run's corner. noise.sp writes
+the input-referred density from 20 Hz to 20 kHz (1,000 points a decade), and
+benches/modulator/shape.tcl fits S(f) = W + K / f^a to it by least squares on
+the relative error, W and K solved for each exponent a from 0.30 to 1.70 in
+steps of 0.01. trnoise(NA T a NAMP) steps once a clock T, which gives a white
+density of 2 NA^2 T, and its 1/f part is Kasdin's sequence driven by samples
+of rms NAMP, of density 2 T NAMP^2 / (2 pi f T)^a below the clock. The fit
+fails beyond 1 dB from the curve at 100 Hz, 1 kHz or 10 kHz. Table 10.1 gives
+the fits of the two corners run.
+
+| Corner | White | Exponent | Corner frequency | Fit error at 100 Hz, 1 kHz, 10 kHz | .noise integral | Fit integral |
+|---|---|---|---|---|---|---|
+| tt | 78.51 nV/sqrt(Hz) | 0.87 | 11.3 kHz | +0.014, -0.013, +0.005 dB | 21.572 uV | 21.574 uV |
+| ss_rchigh | 82.49 nV/sqrt(Hz) | 0.87 | 10.2 kHz | +0.014, -0.013, +0.006 dB | 21.909 uV | 21.911 uV |
+
+A pure 1/f term (a = 1) missed the curve by 0.74 dB at 1 kHz at tt. The
+source itself was checked once against its formula by a second simulation:
+benches/modulator/source_check.sp draws thirty records of the full form's
+length with a white part and a 1/f^0.87 part of 1 mV each, and
+source_check.py averages their densities. From 200 Hz to 200 kHz both parts
+read 1.02 to 1.12 times the formula (the white 2 NA^2 T and the Kasdin
+density), and from 20 Hz to 200 Hz, with 90 bins in all, 0.88 and 0.98 times.
+A scratch run of forty records with a = 1 gave 0.97 to 1.05 from 200 Hz up.
+
+The source's samples fall on multiples of the clock from zero, on the
+register edges. Run b at tt stopped at 10.657 ms, on a clock edge, with
+"timestep too small" on vcm#branch after 4,568 s, the failure that plan
+section 9 expected of trnoise (finding R16). It is kept as a listed case. From
+commit 50c002f the source passes through a matched lossless line of half a
+clock (z0 = 1 kOhm), so its corners fall at mid-clock like the steps of the
+trrandom source. A scratch deck found the delayed copy within 0.2 % of the
+source's rms of the source delayed by 125 ns.
+
+Table 10.2 gives the runs of `signoff sim signoff/integrator.toml
+modulator_full --corner C` on the extracted integrator, three side by side on
+eight cores beside other runs. Runs a and b at tt and the run at ss_rchigh
+are at commit 19ea825, runs c and d at tt at commit 50c002f.
+
+| Run | sndr_db | noise_dbfs | Noise above 732 Hz | spur_dbc at | x1, x2, x3 peaks | current_ua | fom_fj | Iterations, points a clock | run_s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, a | 83.07 | -89.06 | -90.78 dBFS | -87.1 at 0.31 kHz | 0.220, 0.232, 0.258 | 40.50 | 98.2 | 175.1, 57.2 | 7244 |
+| tt, b | stopped at 10.657 ms (timestep too small) | | | | | | | | 4568 |
+FULL_TTCD_PLACEHOLDER
+| ss_rchigh | 82.73 | -88.72 | -89.14 dBFS | -92.9 at 19.78 kHz | 0.162, 0.217, 0.245 | 37.93 | 96.0 | 167.3, 57.7 | 7113 |
+
+A run takes 2.0 hours, 8.3 times the short form, as the ratio of the records
+(66,032 against 8,688 clocks) predicts. The wells stay inside their window
+and the current equals that of the short form within 0.01 uA.
+
+The full form is held to the short form at the same corner on the noise from
+732 Hz to 20 kHz (benches/modulator/forms.tcl). The short form spreads the
+in-band integral of the .noise curve evenly over the band, so above 732 Hz it
+carries flicker power that the shaped source puts below, and the expected
+offset is the ratio of the two sources' densities above 732 Hz. The tolerance
+is three standard deviations of the difference of the two noise sums, from
+the correlation of the window's neighbouring bins (0.295 of the sum for the
+short form and 0.094 for the full form, 2.86 dB). The short form at tt is the
+-6.02 dBFS run of section 11, at ss_rchigh the run of `signoff sim
+signoff/integrator.toml modulator_noise --corner ss_rchigh` at commit 19ea825
+(81.45 dB, as in Table 8.1).
+
+| Corner | Short form, above 732 Hz | Full form, above 732 Hz | Measured offset | Expected offset | Tolerance | Verdict |
+|---|---|---|---|---|---|---|
+| tt (run a) | -90.22 dBFS | -90.78 dBFS | 0.56 dB | 1.47 dB | 2.86 dB | agree |
+| ss_rchigh | -87.44 dBFS | -89.14 dBFS | 1.70 dB | 1.42 dB | 2.86 dB | agree |
+
+Both forms agree within the tolerance, with the expected offset of about
+1.4 dB from the flicker noise that the short form's white source moves above
+732 Hz. Over the whole band the two sources carry the same power (21.57 uV at
+tt), so the SNDR of the two forms should agree within the scatter of the
+short form's record (about 1 dB, section 7). They read 83.07 dB against
+84.21 dB at tt and 82.73 dB against 81.45 dB at ss_rchigh.
+
+The first reference document (section 5.4, Table 32) gives 82.28 dB for its
+modulator with transient noise from 1 mHz to 400 MHz, and 95.71 dB without
+noise, from a 16,384-point FFT at -6.02 dBFS and 5.2490234375 kHz, at 0.5 V
+with its first integrator at transistor level. The full form here reads
+83.07 dB at tt and 82.73 dB at ss_rchigh, with the input-referred noise of the
+extracted integrator, 21.6 uVrms over the band, where the document's noise
+budget (section 3.1.4.2, Table 9) allows 8.82 uVrms for the whole modulator,
+and with the quiet loop of this design at 96.4 dB to 98.0 dB (sections 6 and
+7). The picture doc/figures/spectrum_full_tt.svg, drawn by doc/figures/plot.tcl
+from doc/figures/spectrum_full_tt.txt (run a at tt, reduced by spectrum.py to
+211 log-spaced rows of the mean and the largest bin), marks the band edge and
+the level a bin of a white input of 8.82 uVrms over the band would read
+(-119.3 dBFS at 65,536 points).
+
+![Full-form spectrum at tt](figures/spectrum_full_tt.svg)
 
 ## 11. SNDR against input level
 
@@ -384,6 +473,8 @@ integrator's gain and lag fitted to the extracted integrator at tt
 phases). benches/modulator/levels.tcl (commit 9a94981) reads the runs and
 writes doc/figures/sndr_level_tt.txt, from which doc/figures/plot.tcl draws
 doc/figures/sndr_level_tt.svg.
+
+![SNDR against input level at tt](figures/sndr_level_tt.svg)
 
 | Level | SNDR, bench | SNDR, model | x1 peak | x2 peak | x3 peak |
 |---|---|---|---|---|---|
@@ -460,8 +551,10 @@ about recovery. It was replaced by the DC level.
 The rows integrator:spec:sndr and integrator:spec:current, the stretch rows
 sndr_stretch and fom and the halved-cap1 fault stay in signoff/pending with
 the figures of Table 8.1, because ten runs of the bench do not fit the CI
-time on two cores (section 9). Findings R18, R20 and R22 stay open
-there: R18 and R20 until the bench's SNDR and peak states at the five corners
-after extraction, which Table 8.1 gives from signoff sim, are part of the
-sign-off run, R22 until the full form is compared with the short form above
-732 Hz.
+time on two cores (section 9). Findings R18 and R20 stay open there until
+the bench's SNDR and peak states at the five corners after extraction, which
+Table 8.1 gives from signoff sim, are part of the sign-off run. R22 is closed
+by the comparison of section 10. R5 stays open as a listed miss, because the
+full form at tt reads 1.14 dB below the short form against the finding's
+1 dB, and R16 and the full-form bench stay open until the runs with the
+delayed source have run to the end.
