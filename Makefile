@@ -84,7 +84,7 @@ OTA_PARTS    := $(foreach entry,$(OTA_INSTANCES),$(TILE_BUILD)/$(word 1,$(subst 
 INTEGRATOR_PARTS := $(addprefix $(TILE_BUILD)/,$(addsuffix .spice,mim_cap1 res_dac dac_n dac_p))
 
 .PHONY: all build venv leaves tilers blocks views datasheet picture signoff test study passives arrays ota noise model modulator \
-        modulator-full modulator-levels modulator-overload crossings FORCE \
+        modulator-full modulator-levels modulator-overload crossings study-lvt FORCE \
         $(LEAVES) \
         $(INSTANCE_NAMES)
 
@@ -210,6 +210,10 @@ $(BLOCK_BUILD)/ota.mag: blocks/ota/ota.tcl blocks/lib/route.tcl blocks/ota/ota.s
 study:
 	bash benches/devices/run.sh $(BUILD)/study
 	tclsh benches/devices/tables.tcl $(BUILD)/study
+
+# low-threshold devices at the crossings (doc/devices.md section 11)
+study-lvt:
+	tclsh benches/devices/lvt.tcl run $(BUILD)/study_lvt
 
 # ------------------------------------------------------------------------------
 # Resistor segment, MiM tile and DAC driver figures

@@ -22,6 +22,8 @@ needed.
 | `make` | builds every layout and netlist into build/ and runs `signoff run signoff/integrator.toml` |
 | `make test` | builds, then runs the tests (own checks and the sign-off run) and prints the open items |
 | `make study` | device study at tt, ss and ff (doc/devices.md sections 1 to 7) |
+| `make study-lvt` | low-threshold devices at the temperature and supply crossings (doc/devices.md section 11) |
+| `make crossings` | the shortest benches of the OTA and the integrator at ten crossings of temperature and supply, outside CI (doc/crossings.md) |
 | `make passives` | resistor segments, MiM tile and DAC driver figures (doc/devices.md sections 8 to 10) |
 | `make arrays` | extracted resistor and cap1 arrays against their design values and kit device counts (doc/tilers.md section 4) |
 | `make blocks` | OTA and integrator schematics and layouts from the tiler instances (doc/ota.md section 9, doc/integrator.md section 2) |

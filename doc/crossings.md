@@ -42,7 +42,7 @@ within 0.005 %. The deck is given below.
 
 ```
 * res_xhigh_po_0p69 segment at 85 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 85
 v1 a 0 1
 xr a 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=93.41

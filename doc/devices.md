@@ -579,3 +579,169 @@ of 20 %, and the NMOS with a factor of three. A first size of 16 um met it with
 measures 56 % above the plan's hand figure, so that comparison fails and stays
 as a listed miss of the tests. A driver with its n-well on vdd would need
 about 31 um of PMOS for 1 % of the tap, and not the 20 um of the plan.
+
+## 11. Low-threshold devices
+
+The rival design of the first integrator builds its core inverters from
+nfet_01v8_lvt in deep n-well and pfet_01v8_lvt, with the OTA current set by
+a header rather than by the thresholds. This section gives both devices at
+the unit finger sizes of section 7 over the temperature and supply crossings
+of doc/crossings.md, with the tt run at 27 C as reference. Both unit lengths
+lie above the smallest length of the lvt models (0.15 um for nfet_01v8_lvt
+and 0.35 um for pfet_01v8_lvt), so the lengths of the standard study are kept.
+As in section 3, 1 um and 0.5 um lie on bin edges and ngspice takes one of the
+two bins.
+
+The bias of each device is listed below.
+
+| Quantity | nfet_01v8_lvt | pfet_01v8_lvt |
+|---|---|---|
+| Size | W = 10 um, L = 1 um | W = 40 um, L = 0.5 um |
+| Gate and drain | trip voltage Vtrip | trip voltage Vtrip |
+| Source | 0 V | vdd |
+| Well | 0 V (p-well in deep n-well) | vdd (n-well) |
+| Well for the junction figures | +0.3 V | vdd - 0.3 V |
+| Drain and source regions | AD = AS = 0.36 W, PD = PS = 2 (W + 0.36 um) | same |
+
+The trip voltage is the operating point of an inverter of one unit finger of
+each kind with its input tied to its output and both wells on their sources.
+A voltage-controlled source copies it onto the gate and drain of each probe,
+so the probe passes the inverter current with VDS equal to VGS. The probes
+are those of section 2, with a zero-volt sense source and a CCVS for .noise.
+Like the standard study, the nfet probe has no deep n-well terminal, because
+the kit's nfet_01v8_lvt has none. The p-well to deep n-well junction is given
+separately.
+
+The figures are defined below.
+
+| Figure | Source |
+|---|---|
+| Id per um | instance id over W at the trip point |
+| gm/Id | instance gm over id at the trip point |
+| Flicker noise | .noise contribution 1overf at 1 kHz over the gain gm, squared, times W L (V2 um2/Hz) |
+| Junction current, BSIM4 | instance ibs + ibd of a probe with 0.3 V of forward bias on the well, over W |
+| Junction current, kit diode | sky130_fd_pr__diode_pw2nd_05v5_lvt (nfet) or sky130_fd_pr__diode_pd2nw_05v5_lvt (pfet) on the source area and perimeter at 0.3 V forward, over W |
+| p-well to deep n-well | sky130_fd_pr__model__parasitic__diode_pw2dn of 1 um2 at 0.3 V forward |
+
+The forward-biased junction of either well is the one between the well and
+the source and drain regions of the device. The BSIM4 card of each lvt model
+describes it with jss, jsws and njs, and the kit's standalone diodes carry the
+same parameters. The p-well to deep n-well diode of the kit is reverse biased
+in the OTA, because the deep n-well sits on vdd. Its figure at 0.3 V forward
+is given for scale only. Its reverse current and its perimeter term are not
+given, because gmin swamps the first and ngspice 45 reads the second as zero
+for perim=1. The kit holds no n-well to substrate diode, and that junction is
+reverse biased as well.
+
+### 11.1 Trip point
+
+Table 11.1 gives the trip voltage and each device at its trip point, as
+printed by the study. The standard devices of Tables 3.1 and 3.4 (L = 1 um
+nfet and L = 0.5 um pfet, no forward bias) are listed at tt and 27 C, where
+the existing study has them. Note that they are at VGS = 0.45 V and
+VSG = 0.75 V, not at a trip point of their own.
+
+| Crossing | Vtrip (V) | nfet_lvt Id (nA/um) | nfet_lvt gm/Id (1/V) | pfet_lvt Id (nA/um) | pfet_lvt gm/Id (1/V) |
+|---|---|---|---|---|---|
+| tt_27c_1v2 | 0.658 | 4740 | 9.97 | 1180 | 10.9 |
+| ss_m40c_1v14 | 0.552 | 339 | 24.2 | 84.9 | 19.4 |
+| ss_m40c_1v26 | 0.608 | 1170 | 19.2 | 291 | 17.4 |
+| ff_85c_1v14 | 0.703 | 8910 | 6.50 | 2230 | 7.47 |
+| ff_85c_1v26 | 0.770 | 13200 | 5.24 | 3300 | 6.45 |
+| tt_m40c_1v2 | 0.611 | 1830 | 17.0 | 458 | 16.1 |
+| tt_85c_1v2 | 0.702 | 7500 | 7.05 | 1880 | 8.32 |
+| standard devices, tt_27c_1v2 | | 11.3 | 24.9 | 4.11 | 20.3 |
+
+The pfet_lvt finger is four times as wide as the nfet_lvt finger and passes
+the same current, so its figure per um is a quarter of the nfet figure. With
+both wells on their sources the inverter of two unit fingers passes 47 uA at
+tt and 27 C, about 95 times the 0.5 uA design current of a standard finger,
+and its current spans 39 times over the crossings. The low-threshold
+inverter therefore cannot set its own current at the supply, and its current
+must come from the header. Only the cold crossings leave the devices near
+weak inversion (gm/Id of 17 /V to 24 /V). At 85 C the trip point lies at
+0.70 V to 0.77 V and gm/Id falls to 5 /V to 8 /V.
+
+### 11.2 Flicker noise
+
+Table 11.2 gives the flicker noise at 1 kHz, referred to the gate and
+multiplied by the gate area, so that the density of a device is the table
+value divided by W L. The standard devices are the 1 kHz figures of Tables 4.1
+and 4.4, squared.
+
+| Crossing | nfet_lvt (V2 um2/Hz) | pfet_lvt (V2 um2/Hz) |
+|---|---|---|
+| tt_27c_1v2 | 1.93e-13 | 9.52e-14 |
+| ss_m40c_1v14 | 3.66e-14 | 1.16e-13 |
+| ss_m40c_1v26 | 5.43e-14 | 1.07e-13 |
+| ff_85c_1v14 | 4.49e-13 | 8.45e-14 |
+| ff_85c_1v26 | 6.96e-13 | 8.71e-14 |
+| tt_m40c_1v2 | 6.84e-14 | 9.71e-14 |
+| tt_85c_1v2 | 3.79e-13 | 9.28e-14 |
+| standard devices, tt_27c_1v2 | 9.22e-13 | 1.67e-13 |
+
+The nfet_lvt figure rises with the inversion level, by 19 times from the
+coldest to the hottest crossing, while the pfet_lvt figure stays between
+8.5e-14 and 1.2e-13 V2 um2/Hz. At tt and 27 C the low-threshold devices show 4.8
+(nfet) and 1.8 (pfet) times less flicker noise per um2 than the standard
+devices, though at a different bias.
+
+### 11.3 Well junctions
+
+Table 11.3 gives the junction current at 85 C with 0.3 V of forward bias on
+the well, with the gate and drain at the trip voltage. The existing study
+gives no junction figure for the standard devices.
+
+| Crossing | nfet_lvt BSIM4 (pA/um) | nfet_lvt kit diode (pA/um) | pfet_lvt BSIM4 (pA/um) | pfet_lvt kit diode (pA/um) | pw2dn at 0.3 V forward (pA/um2) |
+|---|---|---|---|---|---|
+| ff_85c_1v14 | 899 | 1810 | 63.7 | 418 | 112 |
+| ff_85c_1v26 | 892 | 1810 | 63.3 | 418 | 112 |
+| tt_85c_1v2 | 902 | 1810 | 63.8 | 418 | 112 |
+
+One nfet_lvt finger therefore draws about 9.0 nA from its p-well and one
+pfet_lvt finger about 2.5 nA from its n-well, by the BSIM4 card. The kit
+diodes read 2.0 (nfet) and 6.6 (pfet) times more. Part of the difference is
+the perimeter, because BSIM4 with permod = 1 leaves the gate edge out of PS
+while the diode takes the whole perimeter, and the rest is the temperature
+law, because the BSIM4 card and the diode model scale the saturation current
+with different band-gap equations. The benches simulate the BSIM4 junctions,
+so the first figure is the one the bias loops see, and the diode figure is an
+upper bound.
+
+### 11.4 Hand check
+
+The weak-inversion slope n is found twice at tt, 27 C and 1.2 V, with
+VDS = 0.6 V and no forward bias. The first is the current per decade of gate
+voltage from two probes 0.1 V apart, n = (dVgs / dlog10 Id) / (2.3 kT/q). The
+second is the simulator's gm/Id of a probe halfway between them,
+n = 1 / ((gm/Id) kT/q). The check fails when the two differ by more than 10 %.
+The results below were printed by the study.
+
+| Device | VGS (V) | mV per decade | n from the slope | n from gm/Id | Ratio |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt | 0.10 to 0.20 | 76.9 | 1.291 | 1.290 | 1.001 |
+| pfet_01v8_lvt | 0.05 to 0.15 | 88.1 | 1.480 | 1.476 | 1.003 |
+
+### 11.5 Commands
+
+The study is run with the commands below. Every ngspice run uses one thread,
+and the seven crossings took 37 s on one core. The tables of this section
+were printed on a work tree at commit addafd5, before the study files were
+committed, with the unit sizes of leaves/lib/units.tcl.
+
+| Command | Function |
+|---|---|
+| `tclsh benches/devices/lvt.tcl run build/study_lvt` | runs benches/devices/lvt.spice at every crossing, then prints the figures and the hand check |
+| `tclsh benches/devices/lvt.tcl report build/study_lvt` | prints the figures and the hand check of an earlier run |
+| `bash tests/run.sh test_lvt_study` | tests of the run, the reader and the hand check |
+
+Each crossing folder holds the deck, its corner, crossing and unit-size
+includes, and ngspice.log, whose "name = value" lines are read. The report
+fails on a missing log, a missing or unreadable figure, a run without its
+end line and a failed hand check.
+
+Not run: the lvt devices with forward bias other than the 0.3 V junction
+probes, the ss and ff corners at 27 C, the mismatch samples, the capacitances
+and output conductance, the thermal noise, the standard devices at the trip
+point of their own inverter, and any layout or extracted netlist of an lvt
+leaf.
