@@ -540,7 +540,7 @@ fall to about 1.6 minutes for the plan's budget and about 4 minutes for the
 limit. CI at commit f167306, with the view bench, the xschem, plot and
 datasheet tests and the view fault added, took 3138 s (52.3 minutes) under
 `taskset -c 0,1 bash .ci/run`, with two full-form modulator runs and the
-crossing and device study runs on the other cores. Of that the sign-off run's
+low-threshold device study on the other cores. Of that the sign-off run's
 spec group took 808 s and its faults 1362 s. The margin to the limit of 60
 minutes is now about 8 minutes on a busy machine, so the next addition to CI
 must take time out elsewhere.
