@@ -215,6 +215,9 @@ The listed misses that bear on the block are:
 - The schematic run with a 6.25 ns maximum step reads 0.67 dB below the run
   with ngspice's own step, outside the 0.3 dB of the plan (doc/modulator.md
   section 7).
+- Two of four full-form runs of the modulator bench at tt stopped with a
+  timestep too small on a clock edge late in the record (doc/modulator.md
+  section 10).
 - The driver PMOS at ss with its n-well on vdd carries 1.56 times less than
   the plan's figure, so the driver's n-well is on vrefp (tests/misses).
 

@@ -397,11 +397,21 @@ A scratch run of forty records with a = 1 gave 0.97 to 1.05 from 200 Hz up.
 The source's samples fall on multiples of the clock from zero, on the
 register edges. Run b at tt stopped at 10.657 ms, on a clock edge, with
 "timestep too small" on vcm#branch after 4,568 s, the failure that plan
-section 9 expected of trnoise (finding R16). It is kept as a listed case. From
-commit 50c002f the source passes through a matched lossless line of half a
-clock (z0 = 1 kOhm), so its corners fall at mid-clock like the steps of the
-trrandom source. A scratch deck found the delayed copy within 0.2 % of the
-source's rms of the source delayed by 125 ns.
+section 9 expected of trnoise (finding R16). From commit 50c002f the source
+passes through a matched lossless line of half a clock (z0 = 1 kOhm), so its
+corners fall at mid-clock like the steps of the trrandom source. A scratch
+deck found the delayed copy within 0.2 % of the source's rms of the source
+delayed by 125 ns. Run d, with the delayed source, stopped as well, at
+7.6295 ms, again on a clock edge, with "timestep too small" on bdn3#branch
+(a tap drive) after 3,896 s. The noise grid is therefore not the cause, or
+not the only one. Both stops lie past 7 ms, beyond the end of every short-form
+run (2.2 ms), and the short form has never stopped. A possible cause, not
+traced, is that the register events, timed from the printed times of
+clock.txt, and the breakpoints of the sampling pulse, computed in double
+precision, no longer fall on the same instant late in the run. Both stopped
+runs are kept as a listed miss: two of four full-form runs at tt did not
+finish, and run c had not finished when this section was written, so the
+full form at tt has one complete run.
 
 Table 10.2 gives the runs of `signoff sim signoff/integrator.toml
 modulator_full --corner C` on the extracted integrator, three side by side on
@@ -412,7 +422,8 @@ are at commit 19ea825, runs c and d at tt at commit 50c002f.
 |---|---|---|---|---|---|---|---|---|---|
 | tt, a | 83.07 | -89.06 | -90.78 dBFS | -87.1 at 0.31 kHz | 0.220, 0.232, 0.258 | 40.50 | 98.2 | 175.1, 57.2 | 7244 |
 | tt, b | stopped at 10.657 ms (timestep too small) | | | | | | | | 4568 |
-FULL_TTCD_PLACEHOLDER
+| tt, d | stopped at 7.6295 ms (timestep too small) | | | | | | | | 3896 |
+| tt, c | still running after 6,800 s when this section was written; not reported | | | | | | | | |
 | ss_rchigh | 82.73 | -88.72 | -89.14 dBFS | -92.9 at 19.78 kHz | 0.162, 0.217, 0.245 | 37.93 | 96.0 | 167.3, 57.7 | 7113 |
 
 A run takes 2.0 hours, 8.3 times the short form, as the ratio of the records
@@ -556,5 +567,6 @@ the bench's SNDR and peak states at the five corners after extraction, which
 Table 8.1 gives from signoff sim, are part of the sign-off run. R22 is closed
 by the comparison of section 10. R5 stays open as a listed miss, because the
 full form at tt reads 1.14 dB below the short form against the finding's
-1 dB, and R16 and the full-form bench stay open until the runs with the
-delayed source have run to the end.
+1 dB, and R16 and the full-form bench stay open because two of the four
+full-form runs at tt stopped with a timestep too small on a clock edge
+(section 10) and the cause is not traced.
