@@ -97,9 +97,9 @@ esac
         echo "vnoise noise 0 dc 0"
     elif [ "$source_form" = shaped ]; then
         # trnoise puts its samples on multiples of the clock from zero, on the
-        # register edges, where one full-form run at tt stopped with a timestep
-        # too small. A matched lossless line delays the source by half a clock,
-        # so its corners fall at mid-clock like the trrandom steps.
+        # register edges. A matched lossless line delays the source by half a
+        # clock, so its corners fall at mid-clock like the trrandom steps. Runs
+        # stopped with a timestep too small on a clock edge with and without it.
         echo "vnoise noise_grid 0 dc 0 trnoise({noise_sigma} {clock} {noise_exponent} {noise_flicker})"
         echo "tnoise noise_grid 0 noise 0 z0=1k td={clock / 2}"
         echo "rnoise noise 0 1k"

@@ -195,6 +195,12 @@ draws differ from those of the extracted run.
 
 ### 6.2 xschem testbench
 
+The LEF, Verilog-A, xschem and datasheet views close the open items
+unbuilt:view:lef, unbuilt:view:verilog_a, unbuilt:view:xschem_symbol and
+unbuilt:view:datasheet, whose tests (signoff lef and rebuilt,
+tests/test_view.sh, tests/test_xschem.sh, tests/test_views.sh) passed in the
+clean-clone CI at commit f167306.
+
 The testbench opens with `xschem --rcfile views/xschemrc views/integrator_tb.sch`
 from the repository root, and its netlist runs a .op of the built block in
 ngspice once `make build` has run and PDK_ROOT is set.
