@@ -59,16 +59,17 @@ run_case view_missing_osdi fail --says "no compiled model" -- view_bench "$view_
 # Bounds of the comparison, just inside and just past each
 # ------------------------------------------------------------------------------
 
-# figures as ngspice prints them; the transistor view is 52 dB, 6 MHz, 42 deg,
-# and an empty model gbw leaves its line out
-view_compare() {  # model_gain_db model_gbw_mhz model_phase_deg
+# figures as ngspice prints them; the transistor view is 52 dB, 6 MHz, 42 deg
+# and 200 kHz, an empty model gbw leaves its line out, and the model fu is
+# 208 kHz unless a fourth argument gives it
+view_compare() {  # model_gain_db model_gbw_mhz model_phase_deg [model_fu_khz]
     local folder=$view_tmp/compare
     mkdir -p "$folder"
     printf 'gain_db             =  52\ngbw_mhz = 6\n' >"$folder/ota_transistor.log"
     printf 'gain_db             =  %s\n' "$1" >"$folder/ota_model.log"
     [ -z "$2" ] || printf 'gbw_mhz = %s\n' "$2" >>"$folder/ota_model.log"
-    printf 'fu_khz = 205\nphase_2mhz_deg = 42\n' >"$folder/integ_transistor.log"
-    printf 'fu_khz = 208\nphase_2mhz_deg = %s\n' "$3" >"$folder/integ_model.log"
+    printf 'fu_khz = 200\nphase_2mhz_deg = 42\n' >"$folder/integ_transistor.log"
+    printf 'fu_khz = %s\nphase_2mhz_deg = %s\n' "${4:-208}" "$3" >"$folder/integ_model.log"
     tclsh benches/view/compare.tcl "$folder/ota_transistor.log" "$folder/ota_model.log" \
         "$folder/integ_transistor.log" "$folder/integ_model.log"
 }
@@ -85,6 +86,11 @@ run_case view_phase_high_inside pass -- view_compare 52 6 44.99
 run_case view_phase_high_past fail --says "view_phase_diff_deg above 3" -- view_compare 52 6 45.01
 run_case view_phase_low_inside pass -- view_compare 52 6 39.01
 run_case view_phase_low_past fail --says "view_phase_diff_deg above 3" -- view_compare 52 6 38.99
+run_case view_fu_high_inside pass -- view_compare 52 6 42 209.98
+run_case view_fu_high_past fail --says "view_fu_error_pct above 5" -- view_compare 52 6 42 210.02
+run_case view_fu_low_inside pass -- view_compare 52 6 42 190.02
+run_case view_fu_low_past fail --says "view_fu_error_pct above 5" -- view_compare 52 6 42 189.98
+run_case view_fu_garbled fail --says "no finite number" -- view_compare 52 6 42 2O8
 run_case view_compare_no_figure fail --says "holds 0 values of gbw_mhz" -- view_compare 52 "" 42
 run_case view_compare_no_log fail --says "cannot read" -- \
     tclsh benches/view/compare.tcl "$view_tmp/none.log" "$view_tmp/none.log" "$view_tmp/none.log" "$view_tmp/none.log"

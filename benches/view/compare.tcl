@@ -9,6 +9,7 @@
 set bound(view_gain_diff_db)   1.0
 set bound(view_gbw_error_pct)  5.0
 set bound(view_phase_diff_deg) 3.0
+set bound(view_fu_error_pct)   5.0
 
 proc fail {message} {
     puts stderr "error: $message"
@@ -49,6 +50,9 @@ set integ(model)      [read_figures $integ_model {fu_khz phase_2mhz_deg}]
 if {!([dict get $ota(transistor) gbw_mhz] > 0)} {
     fail "the transistor OTA's gbw_mhz is [dict get $ota(transistor) gbw_mhz]"
 }
+if {!([dict get $integ(transistor) fu_khz] > 0)} {
+    fail "the transistor integrator's fu_khz is [dict get $integ(transistor) fu_khz]"
+}
 
 # Both views, then the differences
 foreach view {transistor model} {
@@ -60,7 +64,8 @@ set difference(view_gain_diff_db) [expr {abs([dict get $ota(model) gain_db] - [d
 set difference(view_gbw_error_pct) [expr {abs([dict get $ota(model) gbw_mhz] / [dict get $ota(transistor) gbw_mhz] - 1) * 100}]
 set difference(view_phase_diff_deg) [expr {abs([dict get $integ(model) phase_2mhz_deg]
                                              - [dict get $integ(transistor) phase_2mhz_deg])}]
-set names {view_gain_diff_db view_gbw_error_pct view_phase_diff_deg}
+set difference(view_fu_error_pct) [expr {abs([dict get $integ(model) fu_khz] / [dict get $integ(transistor) fu_khz] - 1) * 100}]
+set names {view_gain_diff_db view_gbw_error_pct view_phase_diff_deg view_fu_error_pct}
 foreach name $names {
     puts [format "%s = %.6g" $name $difference($name)]
 }
@@ -74,4 +79,4 @@ foreach name $names {
 if {$beyond} {
     exit 1
 }
-puts "PASS view: gain, unity-gain frequency and phase at 2 MHz within bounds"
+puts "PASS view: gain, unity-gain frequencies and phase at 2 MHz within bounds"

@@ -51,8 +51,9 @@ echo "model $osdi"
 # ------------------------------------------------------------------------------
 # Kit passives at the corner
 # ------------------------------------------------------------------------------
-# A tap unit and a MiM tile as in benches/modulator/modulator.sp; the model's
-# R1, taps and cap1 take their ratio to the design values.
+# A tap unit and a MiM tile as in benches/modulator/modulator.sp. They are
+# printed for benches/view/corners.tcl, which writes them into the corner
+# table; the model here takes nothing from them.
 cat >"$dir/kit.sp" <<EOF
 * kit passives at $SIGNOFF_CORNER
 .include $SIGNOFF_HEADER
@@ -75,28 +76,55 @@ run_ngspice "$dir" kit.sp kit.log
 r_unit=$(sed -n 's/^r_unit_kohm = \(.*\)$/\1/p' "$dir/kit.log")
 c_tile=$(sed -n 's/^c_tile_ff = \(.*\)$/\1/p' "$dir/kit.log")
 [ -n "$r_unit" ] && [ -n "$c_tile" ] || fail "no tap unit or MiM tile in $dir/kit.log"
+echo "kit_tap_kohm = $r_unit"
+echo "kit_tile_ff = $c_tile"
 
 # ------------------------------------------------------------------------------
 # Model cards
 # ------------------------------------------------------------------------------
-row=$(awk -v corner="$SIGNOFF_CORNER" '$1 == corner { print; found++; if (NF != 6) bad = 1 }
-                                        END { exit (found > 1 || bad) }' "$corners") \
-    || fail "$corners holds no single row of six fields for $SIGNOFF_CORNER"
+# Every parameter comes from the row of the corner in the table, under the
+# names of its column line "# corner ..."; a corner without a row takes the
+# model's defaults. integrator_ota takes the OTA's parameters of the row, and
+# integrator all of them.
+ota_names=" gain_db gbw_hz pole1_hz pole2_hz rout_ohm cout_f cin_f idd_ua "
+integ_names="$ota_names r1_ohm cap1_f rtap_ohm cwire_vg_f cwire_out_f "
+columns=$(awk '/^#[ \t]+corner[ \t]/ { sub(/^#[ \t]+/, ""); print; n++ } END { exit n != 1 }' "$corners") \
+    || fail "$corners holds no single column line \"# corner ...\""
+read -r -a names <<<"$columns"
+[ ${#names[@]} -ge 2 ] || fail "$corners names no parameter in its column line"
+for name in "${names[@]:1}"; do
+    case $integ_names in
+        *" $name "*) ;;
+        *) fail "$corners: column $name is no parameter of the model" ;;
+    esac
+done
+row=$(awk -v corner="$SIGNOFF_CORNER" -v fields=${#names[@]} '
+        /^[ \t]*(#|$)/ { next }
+        NF != fields { bad = 1 }
+        $1 == corner { print; found++ }
+        END { exit (found > 1 || bad) }' "$corners") \
+    || fail "$corners holds a row of other than ${#names[@]} fields, or more than one row for $SIGNOFF_CORNER"
+ota_card=""
+integ_card=""
 if [ -n "$row" ]; then
     echo "model parameters of $SIGNOFF_CORNER from $(basename "$corners")"
-    ota_card=$(echo "$row" | awk '{ printf "gain_db=%s gbw_hz=%s pole1_hz=%s pole2_hz=%s idd_ua=%s", $2, $3, $4, $5, $6 }')
+    read -r -a values <<<"$row"
+    for ((i = 1; i < ${#names[@]}; i++)); do
+        name=${names[i]}
+        value=${values[i]}
+        [[ $value =~ ^[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]] \
+            || fail "$corners: $name = $value at $SIGNOFF_CORNER is no number"
+        integ_card="$integ_card $name=$value"
+        case $ota_names in
+            *" $name "*) ota_card="$ota_card $name=$value" ;;
+        esac
+    done
 else
     echo "model parameters of $SIGNOFF_CORNER: the defaults"
-    ota_card=""
 fi
-read -r r_scale c_scale < <(awk -v r="$r_unit" -v c="$c_tile" 'BEGIN { printf "%.6f %.6f\n", r / 294.6, c / (15.27e3 / 30) }')
-echo "kit_r_scale = $r_scale"
-echo "kit_c_scale = $c_scale"
-passive_card=$(awk -v r="$r_scale" -v c="$c_scale" \
-    'BEGIN { printf "r1_ohm=%.6e rtap_ohm=%.6e cap1_f=%.6e", 49.10e3 * r, 294.6e3 * r, 15.27e-12 * c }')
 {
-    echo ".model view_ota integrator_ota $ota_card"
-    echo ".model view_integ integrator $ota_card $passive_card"
+    echo ".model view_ota integrator_ota$ota_card"
+    echo ".model view_integ integrator$integ_card"
 } >"$dir/models.inc"
 
 # ------------------------------------------------------------------------------
