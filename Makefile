@@ -84,7 +84,7 @@ OTA_PARTS    := $(foreach entry,$(OTA_INSTANCES),$(TILE_BUILD)/$(word 1,$(subst 
 INTEGRATOR_PARTS := $(addprefix $(TILE_BUILD)/,$(addsuffix .spice,mim_cap1 res_dac dac_n dac_p))
 
 .PHONY: all build venv leaves tilers blocks views datasheet picture signoff test study passives arrays ota noise model modulator \
-        modulator-full modulator-levels modulator-overload crossings study-lvt FORCE \
+        modulator-full modulator-levels modulator-overload crossings study-lvt view-corners FORCE \
         $(LEAVES) \
         $(INSTANCE_NAMES)
 
@@ -183,6 +183,18 @@ $(VIEW_BUILD)/integrator.lef: views/lef.tcl $(BLOCK_BUILD)/integrator.mag
 	@mkdir -p $(VIEW_BUILD)
 	LEAF_DIR=$(LEAF_BUILD) TILE_DIR=$(TILE_BUILD) BLOCK_DIR=$(BLOCK_BUILD) LEF=$@ $(MAGIC) views/lef.tcl </dev/null \
 	    >$(VIEW_BUILD)/lef.log 2>&1 || { cat $(VIEW_BUILD)/lef.log; exit 1; }
+
+# corner table of the Verilog-A model from the extracted OTA and passives at
+# the five corners (outside CI; commit views/integrator_corners.txt after it)
+VIEW_CORNERS := tt,ss_rchigh,ff_rclow,ss_rclow,ff_rchigh
+view-corners: build
+	@mkdir -p $(VIEW_BUILD)
+	signoff sim $(SIGNOFF_CFG) ota_ac ota_op view_passives --corner $(VIEW_CORNERS) -j 5 \
+	    --out $(VIEW_BUILD)/corners >$(VIEW_BUILD)/corners.txt 2>&1 || { cat $(VIEW_BUILD)/corners.txt; exit 1; }
+	tclsh benches/view/corners.tcl $(VIEW_BUILD)/corners.txt \
+	    "signoff sim signoff/integrator.toml ota_ac ota_op view_passives --corner $(VIEW_CORNERS), at $(COMMIT)" \
+	    >$(VIEW_BUILD)/integrator_corners.txt
+	cp $(VIEW_BUILD)/integrator_corners.txt views/integrator_corners.txt
 
 # layout picture of the datasheet from the GDS that the sign-off run writes
 picture:

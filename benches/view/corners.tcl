@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------------
-# corners.tcl : model parameters at each corner from OTA figures
+# corners.tcl : model parameters at each corner from OTA and passive figures
 # ------------------------------------------------------------------------------
 # usage: tclsh corners.tcl SIM_OUTPUT [RUN]
-# SIM_OUTPUT is the output of `signoff sim ... ota_ac ota_op`, and RUN the
-# words that name that run in the banner. pole1_hz is solved so that the
-# model's phase margin in the ota_ac load equals pm_deg, with pole2_hz,
-# rout_ohm and cout_f at the model's defaults. The typical corner is written
-# as a comment, because the model's defaults hold it.
+# SIM_OUTPUT is the output of `signoff sim ... ota_ac ota_op view_passives`,
+# and RUN the words that name that run in the banner. pole1_hz is solved so
+# that the model's phase margin in the ota_ac load equals pm_deg, with
+# pole2_hz, rout_ohm and cout_f at the model's defaults. R1 and the taps
+# scale with the tap unit, and cap1 with the MiM tile, by their ratio to tt,
+# so that the typical row gives the model's defaults.
 
 # Model defaults and the ota_ac load
 set pole2_hz 110.4e6
@@ -15,6 +16,9 @@ set cout_f   0.751e-12
 set load_r   200e3
 set load_c   6e-12
 set typical  tt
+set r1_ohm   49.10e3
+set rtap_ohm 294.6e3
+set cap1_f   15.27e-12
 set pi       [expr {acos(-1.0)}]
 
 proc fail {message} {
@@ -85,7 +89,7 @@ close $channel
 # Figures of each corner
 set corners {}
 foreach line $lines {
-    if {![regexp {^(ota_ac|ota_op) (\w+): (.*)$} $line -> bench corner pairs]} {
+    if {![regexp {^(ota_ac|ota_op|view_passives) (\w+): (.*)$} $line -> bench corner pairs]} {
         continue
     }
     if {$corner ni $corners} {
@@ -103,16 +107,25 @@ if {![llength $corners]} {
     fail "$path holds no figures of ota_ac or ota_op"
 }
 
+if {$typical ni $corners} {
+    fail "$path holds no figures of $typical, against which the passives scale"
+}
 set rows {}
 foreach corner $corners {
-    foreach name {gain_db gbw_mhz pm_deg idd_ua} {
+    foreach name {gain_db gbw_mhz pm_deg idd_ua tap_kohm tile_ff} {
         if {![info exists figure($corner,$name)]} {
             fail "$corner: no $name"
+        }
+        if {$name in {tap_kohm tile_ff} && !($figure($corner,$name) > 0)} {
+            fail "$corner: $name = $figure($corner,$name) is not positive"
         }
     }
     set gbw_hz [expr {$figure($corner,gbw_mhz) * 1e6}]
     set pole1_hz [solve_pole1 $figure($corner,gain_db) $gbw_hz $figure($corner,pm_deg)]
-    lappend rows [list $corner $figure($corner,gain_db) $gbw_hz $pole1_hz $pole2_hz $figure($corner,idd_ua)]
+    set r_scale [expr {$figure($corner,tap_kohm) / $figure($typical,tap_kohm)}]
+    set c_scale [expr {$figure($corner,tile_ff) / $figure($typical,tile_ff)}]
+    lappend rows [list $corner $figure($corner,gain_db) $gbw_hz $pole1_hz $pole2_hz $figure($corner,idd_ua) \
+                      [expr {$r1_ohm * $r_scale}] [expr {$rtap_ohm * $r_scale}] [expr {$cap1_f * $c_scale}]]
 }
 
 # Table
@@ -122,12 +135,15 @@ puts "# integrator_corners.txt : model parameters at each corner"
 puts $rule
 puts "# Written by benches/view/corners.tcl from the extracted figures of"
 puts "# $run."
-puts [format "# pole1_hz gives the phase margin of ota_ac with pole2_hz at %g MHz. The" [expr {$pole2_hz / 1e6}]]
-puts "# model takes its defaults at a corner missing here."
+puts [format "# pole1_hz gives the phase margin of ota_ac with pole2_hz at %g MHz." [expr {$pole2_hz / 1e6}]]
+puts "# r1_ohm and rtap_ohm scale with the tap unit, and cap1_f with the MiM tile,"
+puts "# by their ratio to $typical. The model's defaults are the $typical figures; the"
+puts "# view bench runs only corners that have a row here."
 puts ""
-puts [format "# %-11s%9s%13s%13s%13s%9s" corner gain_db gbw_hz pole1_hz pole2_hz idd_ua]
+puts [format "# %-11s%9s%13s%13s%13s%9s%13s%13s%13s" corner gain_db gbw_hz pole1_hz pole2_hz idd_ua \
+          r1_ohm rtap_ohm cap1_f]
 foreach row $rows {
-    lassign $row corner gain gbw pole1 pole2 idd
-    set line [format "%-11s%9.3f%13.5e%13.5e%13.4e%9.3f" $corner $gain $gbw $pole1 $pole2 $idd]
-    puts [expr {$corner eq $typical ? "# $line" : "  $line"}]
+    lassign $row corner gain gbw pole1 pole2 idd r1 rtap cap1
+    puts [format "  %-11s%9.3f%13.5e%13.5e%13.4e%9.3f%13.5e%13.5e%13.5e" $corner $gain $gbw $pole1 $pole2 $idd \
+              $r1 $rtap $cap1]
 }

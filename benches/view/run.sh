@@ -3,7 +3,8 @@
 # run.sh : Verilog-A model against the extracted OTA and integrator
 # ------------------------------------------------------------------------------
 # The model is loaded from [spice] osdi of the configuration, or from the file
-# that VIEW_OSDI names. Each view runs in the project's own ota_ac deck and in
+# that VIEW_OSDI names, and its parameters from views/integrator_corners.txt,
+# or from the table that VIEW_CORNERS names. Each view runs in the project's own ota_ac deck and in
 # the circuit of the integ deck, and compare.tcl judges the differences.
 set -u
 
@@ -12,7 +13,7 @@ root=$(cd "$here/../.." && pwd)
 # shellcheck source=benches/lib/common.sh
 source "$root/benches/lib/common.sh"
 
-corners=$root/views/integrator_corners.txt
+corners=${VIEW_CORNERS:-$root/views/integrator_corners.txt}
 
 for variable in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER; do
     [ -n "${!variable:-}" ] || fail "$variable is not set"
@@ -49,43 +50,12 @@ fi
 echo "model $osdi"
 
 # ------------------------------------------------------------------------------
-# Kit passives at the corner
-# ------------------------------------------------------------------------------
-# A tap unit and a MiM tile as in benches/modulator/modulator.sp. They are
-# printed for benches/view/corners.tcl, which writes them into the corner
-# table; the model here takes nothing from them.
-cat >"$dir/kit.sp" <<EOF
-* kit passives at $SIGNOFF_CORNER
-.include $SIGNOFF_HEADER
-vunit unit_a 0 dc 0.45
-xunit unit_a 0 0 sky130_fd_pr__res_xhigh_po_0p69 l=93.41
-vtile tile_a 0 dc 0.45 ac 1
-xtile tile_a 0 sky130_fd_pr__cap_mim_m3_1 w=15.805 l=15.805
-.control
-set num_threads=1
-op
-let r_unit_kohm = -0.45 / i(vunit) / 1e3
-ac lin 1 1meg 1meg
-let c_tile_ff = abs(imag(i(vtile))) / (2 * pi * 1e6) * 1e15
-let r_unit_kohm = op1.r_unit_kohm
-print r_unit_kohm c_tile_ff
-.endc
-.end
-EOF
-run_ngspice "$dir" kit.sp kit.log
-r_unit=$(sed -n 's/^r_unit_kohm = \(.*\)$/\1/p' "$dir/kit.log")
-c_tile=$(sed -n 's/^c_tile_ff = \(.*\)$/\1/p' "$dir/kit.log")
-[ -n "$r_unit" ] && [ -n "$c_tile" ] || fail "no tap unit or MiM tile in $dir/kit.log"
-echo "kit_tap_kohm = $r_unit"
-echo "kit_tile_ff = $c_tile"
-
-# ------------------------------------------------------------------------------
 # Model cards
 # ------------------------------------------------------------------------------
 # Every parameter comes from the row of the corner in the table, under the
-# names of its column line "# corner ..."; a corner without a row takes the
-# model's defaults. integrator_ota takes the OTA's parameters of the row, and
-# integrator all of them.
+# names of its column line "# corner ...", as a user sets the model; a corner
+# without a row fails. integrator_ota takes the OTA's parameters of the row,
+# and integrator all of them.
 ota_names=" gain_db gbw_hz pole1_hz pole2_hz rout_ohm cout_f cin_f idd_ua "
 integ_names="$ota_names r1_ohm cap1_f rtap_ohm cwire_vg_f cwire_out_f "
 columns=$(awk '/^#[ \t]+corner[ \t]/ { sub(/^#[ \t]+/, ""); print; n++ } END { exit n != 1 }' "$corners") \
@@ -104,24 +74,21 @@ row=$(awk -v corner="$SIGNOFF_CORNER" -v fields=${#names[@]} '
         $1 == corner { print; found++ }
         END { exit (found > 1 || bad) }' "$corners") \
     || fail "$corners holds a row of other than ${#names[@]} fields, or more than one row for $SIGNOFF_CORNER"
+[ -n "$row" ] || fail "$corners holds no row for $SIGNOFF_CORNER"
+echo "model parameters of $SIGNOFF_CORNER from $(basename "$corners")"
 ota_card=""
 integ_card=""
-if [ -n "$row" ]; then
-    echo "model parameters of $SIGNOFF_CORNER from $(basename "$corners")"
-    read -r -a values <<<"$row"
-    for ((i = 1; i < ${#names[@]}; i++)); do
-        name=${names[i]}
-        value=${values[i]}
-        [[ $value =~ ^[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]] \
-            || fail "$corners: $name = $value at $SIGNOFF_CORNER is no number"
-        integ_card="$integ_card $name=$value"
-        case $ota_names in
-            *" $name "*) ota_card="$ota_card $name=$value" ;;
-        esac
-    done
-else
-    echo "model parameters of $SIGNOFF_CORNER: the defaults"
-fi
+read -r -a values <<<"$row"
+for ((i = 1; i < ${#names[@]}; i++)); do
+    name=${names[i]}
+    value=${values[i]}
+    [[ $value =~ ^[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$ ]] \
+        || fail "$corners: $name = $value at $SIGNOFF_CORNER is no number"
+    integ_card="$integ_card $name=$value"
+    case $ota_names in
+        *" $name "*) ota_card="$ota_card $name=$value" ;;
+    esac
+done
 {
     echo ".model view_ota integrator_ota$ota_card"
     echo ".model view_integ integrator$integ_card"
