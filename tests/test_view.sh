@@ -94,3 +94,36 @@ run_case view_fu_garbled fail --says "no finite number" -- view_compare 52 6 42 
 run_case view_compare_no_figure fail --says "holds 0 values of gbw_mhz" -- view_compare 52 "" 42
 run_case view_compare_no_log fail --says "cannot read" -- \
     tclsh benches/view/compare.tcl "$view_tmp/none.log" "$view_tmp/none.log" "$view_tmp/none.log" "$view_tmp/none.log"
+
+# ------------------------------------------------------------------------------
+# Corner table: the generator and the bench's reader
+# ------------------------------------------------------------------------------
+
+# The tt row gives the model's defaults, and ss_rchigh scales them by hand:
+# R1 = 49.10 kOhm x 338.78 / 294.6 = 56.4633 kOhm, cap1 = 15.27 pF x 578.1 /
+# 512.77 = 17.2155 pF
+view_corners() {  # sed script applied to the case first
+    sed "$1" tests/cases/view/corners_sim.txt >"$view_tmp/corners_sim.txt" || return 2
+    tclsh benches/view/corners.tcl "$view_tmp/corners_sim.txt" "a test" >"$view_tmp/corners.txt" || return 1
+    cat "$view_tmp/corners.txt"
+    grep -q "^  tt  .*  4\.91000e+04  2\.94600e+05  1\.52700e-11$" "$view_tmp/corners.txt" || return 1
+    grep -q "^  ss_rchigh  .*  5\.64633e+04  3\.38780e+05  1\.72155e-11$" "$view_tmp/corners.txt"
+}
+run_case view_corners_hand pass --says "ss_rchigh     52.395" -- view_corners ""
+run_case view_corners_no_tap fail --says "tt: no tap_kohm" -- view_corners "/^view_passives tt:/d"
+run_case view_corners_no_typical fail --says "no figures of tt" -- view_corners "/ tt:/d"
+run_case view_corners_garbled fail --says "is no figure" -- view_corners "s/tile_ff=512.77/tile_ff=5l2.77/"
+run_case view_corners_zero_tile fail --says "is not positive" -- view_corners "s/tile_ff=578.1/tile_ff=0/"
+run_case view_corners_no_input fail --says "cannot read" -- tclsh benches/view/corners.tcl "$view_tmp/none.txt"
+
+# the bench's reader, on the header and netlist of the signoff run at tt
+view_table() {  # table
+    VIEW_CORNERS=$1 view_bench "$view_tmp/integrator.osdi"
+}
+run_case view_table_no_row fail --says "holds no row for tt" -- view_table tests/cases/view/table_no_tt.txt
+run_case view_table_garbled fail --says "cap1_f = 1.527O0e-11 at tt is no number" -- \
+    view_table tests/cases/view/table_garbled.txt
+run_case view_table_unknown_column fail --says "column r2_ohm is no parameter" -- \
+    view_table tests/cases/view/table_unknown_column.txt
+run_case view_table_short_row fail --says "a row of other than 9 fields" -- view_table tests/cases/view/table_short_row.txt
+run_case view_table_missing fail --says "no corner table" -- view_table "$view_tmp/none.txt"
