@@ -126,12 +126,13 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
    * - R12
      - Hand-over view comparison barely sees the OTA
      - view bench on a copy with the model's unity-gain frequency halved
-     - closed: the view bench compares the model OTA's gain and unity-gain
-       frequency with ota_ac and the model integrator's phase at 2 MHz with
-       integ at tt, ss_rchigh and ff_rclow (goals on spec.view_gain,
-       spec.view_gbw, spec.view_phase); the fault view_gbw_halved and the
-       case view_gbw_halved of tests/test_view.sh fail it (doc/datasheet.md
-       section 6)
+     - closed: the view bench sets the model from the row of
+       views/integrator_corners.txt alone and compares the model OTA's gain
+       and unity-gain frequency with ota_ac and the model integrator's phase
+       at 2 MHz and unity-gain frequency with integ at five corners (goals on
+       spec.view_gain, spec.view_gbw, spec.view_phase, spec.view_fu); the
+       fault view_gbw_halved and the case view_gbw_halved of
+       tests/test_view.sh fail it (doc/datasheet.md section 6)
 
 2. Findings of the review of the revised plan
 =============================================

@@ -151,7 +151,7 @@ The views handed over with the block are listed below.
 | layout | build/blocks/integrator.mag (GDS from it) | `make blocks` | signoff drc, lvs, pex |
 | schematic | build/blocks/integrator.spice | `make blocks` | signoff lvs |
 | LEF abstract | views/integrator.lef | `make views` (views/lef.tcl, Magic `lef write -hide`) | signoff lef and rebuilt |
-| Verilog-A model | views/integrator.va, with views/integrator_corners.txt | hand-written, compiled by OpenVAF (`make views`, build/views/integrator.osdi) | view bench against ota_ac and integ at three corners (section 6.1), fault view_gbw_halved |
+| Verilog-A model | views/integrator.va, with views/integrator_corners.txt | hand-written, compiled by OpenVAF (`make views`, build/views/integrator.osdi) | view bench against ota_ac and integ at five corners (section 6.1), fault view_gbw_halved |
 | xschem symbol | views/integrator.sym, with the testbench views/integrator_tb.sch | hand-drawn | tests/test_xschem.sh (netlisted port list against the subcircuit) |
 | datasheet | doc/datasheet.md | the table of section 3 by views/spec_table.tcl | tests/test_views.sh |
 
@@ -165,21 +165,29 @@ as a transconductor and cap1 puts a right-half-plane zero near 3 MHz. The
 integrator adds R1, cap1, the twelve taps switched to vrefp or vrefn by their
 bits against vdd/2, and the wiring capacitance of the extraction. The model is
 linear: it does not clip or slew, its supply rejection is ideal, and it holds
-no noise. Its defaults are the extracted figures at tt, and
-views/integrator_corners.txt (written by benches/view/corners.tcl) sets them
-at ss_rchigh and ff_rclow.
+no noise. Its defaults are the extracted figures at tt.
+views/integrator_corners.txt (written by benches/view/corners.tcl, `make
+view-corners`) sets every parameter that moves at tt, ss_rchigh, ff_rclow,
+ss_rclow and ff_rchigh: the OTA's gain, unity-gain frequency, poles and
+current from ota_ac and ota_op, and R1, the taps and cap1 scaled by the tap
+unit and the MiM tile at that corner. Set the model from the row of the
+corner; at another corner the defaults hold.
 
 The view bench (benches/view/run.sh, `signoff sim signoff/integrator.toml
-view`) runs the model and the extracted view in the ota_ac deck and in the
-AC part of the integ deck at each corner. Its figures at commit 9fac2ce are
-given below. The bounds are 1 dB, 5 % and 3 deg, held by goals in the
+view`) sets the model from the row of the corner alone and runs it beside the
+extracted view in the ota_ac deck and in the AC part of the integ deck. Its
+figures at the five corners (`signoff sim signoff/integrator.toml view
+--corner tt,ss_rchigh,ff_rclow,ss_rclow,ff_rchigh`, commit 2cc62e9) are given
+below. The bounds are 1 dB, 5 %, 3 deg and 5 %, held by goals in the
 sign-off run.
 
-| Corner | Gain difference | GBW error | Phase at 2 MHz, extracted | Phase at 2 MHz, model | fu, extracted | fu, model |
-|---|---|---|---|---|---|---|
-| tt | 0.0001 dB | 0.018 % | 42.37 deg | 41.31 deg | 205.5 kHz | 208.7 kHz |
-| ss_rchigh | 0.0002 dB | 0.004 % | 36.50 deg | 35.59 deg | 158.9 kHz | 161.1 kHz |
-| ff_rclow | 0.0000 dB | 0.001 % | 47.30 deg | 46.11 deg | 273.7 kHz | 278.5 kHz |
+| Corner | Gain difference | GBW error | Phase at 2 MHz, extracted | Phase at 2 MHz, model | fu, extracted | fu, model | fu error |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0001 dB | 0.018 % | 42.37 deg | 41.31 deg | 205.5 kHz | 208.8 kHz | 1.57 % |
+| ss_rchigh | 0.0001 dB | 0.004 % | 36.50 deg | 35.61 deg | 158.9 kHz | 161.3 kHz | 1.51 % |
+| ff_rclow | 0.0000 dB | 0.001 % | 47.30 deg | 46.10 deg | 273.7 kHz | 278.4 kHz | 1.73 % |
+| ss_rclow | 0.0003 dB | 0.014 % | 42.17 deg | 40.96 deg | 273.4 kHz | 278.1 kHz | 1.73 % |
+| ff_rchigh | 0.0004 dB | 0.010 % | 42.02 deg | 41.00 deg | 158.9 kHz | 161.3 kHz | 1.51 % |
 
 The model's phase at 2 MHz and its fu were checked by hand from its equations
 at tt (41.30 deg and 208.65 kHz), and with the unity-gain frequency halved
