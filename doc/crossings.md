@@ -304,10 +304,23 @@ its limit and the margin. The reference run misses nothing.
 - ff_rchigh_85c_1v2:cm_vocm_high: cm_loop.vocm_error_mv = 55.87 mV, at most 20 (goal), margin -35.87 mV
 - ff_rchigh_85c_1v2:startup_vocm_high: startup.vocm_error_mv = 56.38 mV, at most 20 (goal), margin -36.38 mV
 
-The binding rows miss at six crossings: ota_gain and ota_gbw at every cold
-crossing (ota_gain not at ss_m40c_1v26), and all three OTA rows at
-ff_85c_1v26, where they were not measured. The other misses are goals on
-stretch rows.
+The current row ("First-integrator current <= 50 uA", modulator.current_ua)
+was not run at the crossings, but the OTA's current of section 5 alone
+passes it at every hot crossing. That current is a lower bound for the
+block's, which adds the DAC and the reference. At ff_85c_1v14 the OTA's
+46.14 uA plus the DAC's share with low resistors (10.78 uA, doc/ota.md
+section 3) passes it.
+
+- ff_85c_1v14:current: ota_op.idd_ua = 46.14 uA plus the DAC's 10.78 uA = 56.92 uA, at most 50 (row), margin -6.92 uA
+- ff_85c_1v26:current: ota_op.idd_ua = 1103 uA, the OTA alone, at most 50 (row), margin -1053 uA
+- tt_85c_1v2:current: ota_op.idd_ua = 80.02 uA, the OTA alone, at most 50 (row), margin -30.02 uA
+- ff_85c_1v2:current: ota_op.idd_ua = 102.4 uA, the OTA alone, at most 50 (row), margin -52.4 uA
+- ff_rchigh_85c_1v2:current: ota_op.idd_ua = 102.4 uA, the OTA alone, at most 50 (row), margin -52.4 uA
+
+The binding rows miss at every crossing: ota_gain and ota_gbw at every cold
+crossing (ota_gain not at ss_m40c_1v26), all three OTA rows at ff_85c_1v26,
+where they were not measured, and the current row at every hot crossing.
+The other misses are goals on stretch rows.
 
 ## 9. Reading against the rival bias
 
@@ -339,8 +352,10 @@ held to every row at all the crossings of this datasheet.
 ## 10. Not run
 
 The crossings were run without mismatch samples and on the extracted
-netlists only. The modulator bench (rows current and sndr), the noise benches,
-ota_noise, ota_offset and the view bench were not run at the crossings. The
+netlists only. The modulator bench, the noise benches, ota_noise, ota_offset
+and the view bench were not run at the crossings, so the sndr row is not
+measured there. The current row fails at the hot crossings on the OTA's
+current alone (section 8) and is not measured at the cold ones. The
 crossings with the slow or fast skewed processes (sf, fs), tt at 1.14 V and
 1.26 V, ss at 85 C and ff at -40 C were not run. The cause of the loss of
 gain at ff_85c_1v26 inside the OTA and the share of the clamp and the p-well

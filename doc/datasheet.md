@@ -29,7 +29,7 @@ metal4 at the edge of the layout (section 4).
 
 | Pin | Direction | Description |
 |---|---|---|
-| inp, inn | input | signal input, through R1 |
+| inp, inn | input | signal input through R1, common mode at vcm |
 | dp1 to dp6 | input | FIR tap bits of the p side, 0 V or vdd |
 | dn1 to dn6 | input | FIR tap bits of the n side, the complements of dp1 to dp6 |
 | outp, outn | output | integrator outputs, loaded by 6 pF and 200 kOhm each to vcm in every bench |
@@ -100,6 +100,10 @@ Figures from signoff run signoff/integrator.toml in make test at commit f167306 
 | output common mode against vcm, greatest | at most 20 | mV | 0.08526 | 5.57 | -2.333 | 5.57 | -2.333 | 14.43 | met (stretch) |
 | input-referred noise of one side, 20 Hz to 20 kHz (review finding R6) | at most 8.4 | uV | 7.091 | 7.137 | 7.06 | 7.136 | 7.062 | 1.263 | met (stretch) |
 <!-- specification table: end -->
+
+The rejection and distortion rows are of the netlist without mismatch. Over
+10 mismatch samples at tt the CMRR falls to 41.5 dB, the PSRR to 66.4 dB,
+and the THD rises to -45.1 dB (doc/integrator.md section 7.1).
 
 ## 4. Layout
 
@@ -216,10 +220,13 @@ ngspice once `make build` has run and PDK_ROOT is set.
 ## 7. Known limits
 
 The figures hold at 27 C and 1.2 V. The crossings of temperature and supply
-(slow and cold, fast and hot at low supply) have not been run, and the bias
-is expected to fail there: forward body bias cannot hold a weak-inversion
-current over -40 C to 85 C (plan section 12). The study and the rival bias
-are open items.
+fail. The OTA rows miss at six of the ten crossings of doc/crossings.md, down
+to 28.72 dB and 0.2269 MHz at ss, -40 C, 1.14 V, and the outputs latch at
+ff, 85 C, 1.26 V. The current row fails at the five hot crossings on the
+OTA's current alone, from 56.92 uA at ff, 85 C, 1.14 V (with the DAC's share)
+to 1103 uA at ff, 85 C, 1.26 V (doc/crossings.md section 8). Forward body
+bias cannot hold a weak-inversion current over -40 C to 85 C (plan section
+12); the rival bias is an open item.
 
 The listed misses that bear on the block are:
 

@@ -23,7 +23,7 @@ The ports are listed below.
 
 | Port | Direction | Description |
 |---|---|---|
-| inp, inn | input | signal input, through R1 |
+| inp, inn | input | signal input through R1, common mode at vcm |
 | dp1 to dp6 | input | FIR tap bits of the p side, 0 V or 1.2 V |
 | dn1 to dn6 | input | FIR tap bits of the n side, the complements of dp1 to dp6 |
 | outp, outn | output | integrator outputs |
@@ -385,6 +385,8 @@ of the extracted netlist (section 8) is open, and the timed runs were made
 before the CMFB zero was added. The start-up now settles in up to 59 us
 (section 6), which the held start of the modulator bench must cover. The
 damping of the CMFB loop keeps 9 % over its goal at ff_rclow, where the zero
-sits highest. The crossings are not yet run. The noise of the integrator
+sits highest. The crossings of temperature and supply fail: the OTA rows miss
+at six of the ten crossings, the current row at the five hot ones, and the
+outputs latch at ff, 85 C, 1.26 V (doc/crossings.md). The noise of the integrator
 (21.29 to 21.93 uVrms at five corners against the budget of 24.9 uVrms) and
 the static noise case are given in doc/benches.md sections 3 and 4.

@@ -115,8 +115,9 @@ and 10.78 uA with low resistors (250.4 kOhm, doc/devices.md section 8), the
 first integrator draws 39.7 uA at tt and 42.4 uA at ff with low resistors, by
 hand, against the limit of 50 uA and the design target of 42 uA (finding R4). The replica
 drain sits on vbp, 0.2 V to 0.3 V from the source, while the OTA PMOS drains sit
-near 0.45 V, so the OTA runs about 7 % above the replica's share. The ratio at
-the temperature crossings (finding R10) is not yet run.
+near 0.45 V, so the OTA runs about 7 % above the replica's share. At the temperature
+crossings (finding R10) the ratio spans 11.2 to 5,515 (doc/crossings.md
+section 5).
 
 ## 4. Open-loop response
 
@@ -391,5 +392,6 @@ fails when one is broken. They are judged on the extracted netlist.
 
 The clamps were not driven to their limit by any bench of this datasheet,
 because the start-up of the wells is measured with the integrator. The
-crossings of temperature and supply are not yet made. The gain target of
+crossings of temperature and supply fail: the OTA rows miss at six of the ten
+crossings, and the outputs latch at ff, 85 C, 1.26 V (doc/crossings.md). The gain target of
 55 dB is missed by 2.8 dB (section 4).
