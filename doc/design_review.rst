@@ -66,8 +66,9 @@ in signoff/pending (row ``unbuilt:review:Rn``) until its test has run.
        the static case reads +0.070 dB against .noise at tt
        (noise_static, ``signoff run signoff/integrator.toml`` at 871a8e9,
        doc/benches.md section 4); the full form with the shaped source
-       reads 83.07 dB at tt against 84.21 dB for the short form, 1.14 dB
-       apart, a listed miss of the 1 dB (doc/modulator.md section 10)
+       reads 83.07 dB (run a) and 84.18 dB (run c) at tt against 84.21 dB
+       for the short form; run a, 1.14 dB apart, is a listed miss of the
+       1 dB (doc/modulator.md section 10)
    * - R6
      - OTA noise allowance costs more area than the limit
      - noise bench on the extracted integrator at every corner, 20 Hz to

@@ -135,7 +135,7 @@ commit.
 | current from vdd and vrefp, 200 nA reference included | 37.9 uA to 43.3 uA (limit 50 uA) | five corners | `signoff sim signoff/integrator.toml modulator_noise`, 1978c15 (doc/modulator.md Table 8.1) |
 | input-referred noise, 20 Hz to 20 kHz | 21.59 uVrms | tt | `signoff sim signoff/integrator.toml noise --corner tt`, 19ea825 |
 | modulator SNDR, short form, -6.02 dBFS | 81.45 dB to 84.93 dB (limit 76 dB) | five corners | `signoff sim signoff/integrator.toml modulator_noise`, 1978c15 |
-| modulator SNDR, full form, -6.02 dBFS | 83.07 dB (tt, run a), 82.73 dB (ss_rchigh) | tt, ss_rchigh | `signoff sim signoff/integrator.toml modulator_full`, 19ea825 (doc/modulator.md section 10) |
+| modulator SNDR, full form, -6.02 dBFS | 83.07 dB and 84.18 dB (tt, runs a and c), 82.73 dB (ss_rchigh) | tt, ss_rchigh | `signoff sim signoff/integrator.toml modulator_full`, 19ea825 (run c at 50c002f, doc/modulator.md section 10) |
 | peak SNDR, short form | 86.51 dB at -3 dBFS | tt | `signoff sim ... modulator_level --at level=...`, 19ea825 (doc/modulator.md section 11) |
 | dynamic range | 89.2 dB | tt | same runs |
 | overload level | -1 dBFS | tt | same runs |
