@@ -4,8 +4,9 @@
 # ------------------------------------------------------------------------------
 # The model is loaded from [spice] osdi of the configuration, or from the file
 # that VIEW_OSDI names, and its parameters from views/integrator_corners.txt,
-# or from the table that VIEW_CORNERS names. Each view runs in the project's own ota_ac deck and in
-# the circuit of the integ deck, and compare.tcl judges the differences.
+# or from the table that VIEW_CORNERS names. Each view runs in the project's
+# own ota_ac deck and in the circuit of the integ deck, and compare.tcl judges
+# the differences.
 set -u
 
 here=$(cd "$(dirname "$0")" && pwd)
