@@ -544,3 +544,14 @@ low-threshold device study on the other cores. Of that the sign-off run's
 spec group took 808 s and its faults 1362 s. The margin to the limit of 60
 minutes is now about 8 minutes on a busy machine, so the next addition to CI
 must take time out elsewhere.
+
+CI at commit d11582f, with the view bench at five corners in place of three,
+took 4628 s (77.1 minutes) on a clean clone without taskset and with nothing
+else running, on a machine of 8 cores at 2.0 GHz (949 passed, 0 failed). On
+that machine the static noise case alone took 14 minutes in the spec group
+(section 9: 6.2 to 7.8 minutes), and the fault noise_source_doubled, whose
+two static runs follow one another, took 28 minutes, so the same work ran
+about twice as slow as in the runs above. The two extra corners of the view
+bench cost about one minute of that. On such a machine CI passes the limit of
+60 minutes, and the three static runs, 42 of the 77 minutes, are where time
+must come out.
