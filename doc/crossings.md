@@ -306,9 +306,9 @@ its limit and the margin. The reference run misses nothing.
 
 The current row ("First-integrator current <= 50 uA", modulator.current_ua)
 was not run at the crossings, but the OTA's current of section 5 alone
-passes it at every hot crossing. That current is a lower bound for the
-block's, which adds the DAC and the reference. At ff_85c_1v14 the OTA's
-46.14 uA plus the DAC's share with low resistors (10.78 uA, doc/ota.md
+passes it at four of the five hot crossings. That current is a lower bound
+for the block's, which adds the DAC and the reference. At ff_85c_1v14 the
+OTA's 46.14 uA plus the DAC's share with low resistors (10.78 uA, doc/ota.md
 section 3) passes it.
 
 - ff_85c_1v14:current: ota_op.idd_ua = 46.14 uA plus the DAC's 10.78 uA = 56.92 uA, at most 50 (row), margin -6.92 uA
@@ -354,8 +354,9 @@ held to every row at all the crossings of this datasheet.
 The crossings were run without mismatch samples and on the extracted
 netlists only. The modulator bench, the noise benches, ota_noise, ota_offset
 and the view bench were not run at the crossings, so the sndr row is not
-measured there. The current row fails at the hot crossings on the OTA's
-current alone (section 8) and is not measured at the cold ones. The
+measured there. The current row fails at the five hot crossings, on the OTA's
+current alone at four and with the DAC's share at ff_85c_1v14 (section 8),
+and is not measured at the cold ones. The
 crossings with the slow or fast skewed processes (sf, fs), tt at 1.14 V and
 1.26 V, ss at 85 C and ff at -40 C were not run. The cause of the loss of
 gain at ff_85c_1v26 inside the OTA and the share of the clamp and the p-well

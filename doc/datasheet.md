@@ -225,9 +225,9 @@ ngspice once `make build` has run and PDK_ROOT is set.
 The figures hold at 27 C and 1.2 V. The crossings of temperature and supply
 fail. The OTA rows miss at six of the ten crossings of doc/crossings.md, down
 to 28.72 dB and 0.2269 MHz at ss, -40 C, 1.14 V, and the outputs latch at
-ff, 85 C, 1.26 V. The current row fails at the five hot crossings on the
-OTA's current alone, from 56.92 uA at ff, 85 C, 1.14 V (with the DAC's share)
-to 1103 uA at ff, 85 C, 1.26 V (doc/crossings.md section 8). Forward body
+ff, 85 C, 1.26 V. The current row fails at the five hot crossings: on the
+OTA's current alone at four, 80.02 uA to 1103 uA, and with the DAC's share at
+ff, 85 C, 1.14 V, 56.92 uA (doc/crossings.md section 8). Forward body
 bias cannot hold a weak-inversion current over -40 C to 85 C (plan section
 12); the rival bias is an open item.
 
